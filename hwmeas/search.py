@@ -1,0 +1,134 @@
+"""Threshold search and threshold errors for the SAR's decision levels.
+
+Threshold k lies between counts k-1 and k. With k-1 rows active the column node sits at
+V_COL = VCR + a*(k - 1/2) (a = VDDA*Cu/C_COL, one count), and the trial D = k compares it with
+V_DACN = a*k (the plan, section The count). The ideal decision flips at VCR = +a/2. The threshold
+error referred to the column node is the measured flip level less that ideal:
+
+    e_k = VCR*_k - a/2
+
+A positive e_k means the threshold sits higher than the ideal half-count level.
+
+The search moves VCR only, within +-1 count of VSS, so that COL's reset switch sees the same
+conditions as DACN's (the plan's design review, DR11). Its steps are secant steps on a
+continuous figure f(VCR) that changes sign where the decision flips, with each step's decision
+kept as a bracket: the result is the midpoint of the tightest bracket of opposite decisions.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+
+class SearchError(ValueError):
+    """The inputs can't give a threshold: no bracket, a step outside the range, or a bad value."""
+
+
+def _finite(*values):
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SearchError(f"not a finite number: {value!r}")
+
+
+def secant(x0, f0, x1, f1):
+    """The root of the line through (x0, f0) and (x1, f1)."""
+    _finite(x0, f0, x1, f1)
+    if f1 == f0:
+        raise SearchError("secant step with equal values: the figure does not move with VCR")
+    return x1 - f1 * (x1 - x0) / (f1 - f0)
+
+
+@dataclass
+class Search:
+    """One threshold's search. Steps are (vcr, f, decided_high): decided_high is True when the
+    conversion returned k (the higher count), False when it returned k-1."""
+
+    step: float               # one count at the column node, V (the nominal a)
+    limit_counts: float = 1.0  # VCR stays within +-limit_counts * step of VSS
+    resolution: float = 20e-6  # V: steps closer than this to one taken are replaced by bisection
+    steps: list = field(default_factory=list)
+
+    def __post_init__(self):
+        _finite(self.step, self.limit_counts)
+        if self.step <= 0:
+            raise SearchError(f"one count must be positive, not {self.step}")
+
+    @property
+    def bound(self):
+        return self.limit_counts * self.step
+
+    def first(self):
+        """The ideal flip level: VCR = +a/2 with k-1 rows active."""
+        return self.step / 2
+
+    def add(self, vcr, f, decided_high):
+        _finite(vcr, f)
+        if abs(vcr) > self.bound * (1 + 1e-9):
+            raise SearchError(f"VCR {vcr * 1e3:.3f} mV is outside +-1 count ({self.bound * 1e3:.3f} mV)")
+        self.steps.append((vcr, f, bool(decided_high)))
+
+    def bracket(self):
+        """(highest VCR that decided low, lowest VCR that decided high), either may be None."""
+        low = [vcr for vcr, _, high in self.steps if not high]
+        high = [vcr for vcr, _, high in self.steps if high]
+        return (max(low) if low else None, min(high) if high else None)
+
+    def root(self):
+        """Where the figure crosses zero, from the latest two steps by secant (from one step, the
+        figure is taken to move one-for-one with VCR, as the column node's differential does)."""
+        if len(self.steps) == 1:
+            vcr, f, _ = self.steps[0]
+            return vcr - f
+        (x0, f0, _), (x1, f1, _) = self.steps[-2], self.steps[-1]
+        return secant(x0, f0, x1, f1) if f1 != f0 else x1
+
+    def next(self):
+        """The next VCR to try. First the ideal level, then secant steps towards the root of the
+        figure, then one step just below and one just above it (by the resolution) to confirm a
+        tight bracket of opposite decisions. Where a guess leaves the bracket found so far, or
+        repeats a step, the bracket is bisected."""
+        if not self.steps:
+            return self.first()
+        low, high = self.bracket()
+        lo = low if low is not None else -self.bound
+        hi = high if high is not None else self.bound
+        root = min(max(self.root(), lo), hi)
+        delta = self.resolution
+        tried = [vcr for vcr, _, _ in self.steps]
+        near_root = min(abs(root - vcr) for vcr in tried) < delta
+        if not near_root:
+            guess = root
+        elif low is None or root - low > 2 * delta:
+            guess = root - delta
+        elif high is None or high - root > 2 * delta:
+            guess = root + delta
+        else:
+            guess = (lo + hi) / 2
+        if not lo <= guess <= hi or min(abs(guess - vcr) for vcr in tried) < delta / 4:
+            guess = (lo + hi) / 2
+        return max(-self.bound, min(self.bound, guess))
+
+    def result(self):
+        """The flip level: the midpoint of the tightest bracket. No bracket is an error."""
+        low, high = self.bracket()
+        if low is None or high is None:
+            raise SearchError("no bracket: every step decided the same way; the threshold lies beyond +-1 count")
+        if low > high:
+            raise SearchError(f"decisions are not monotonic in VCR: low at {low:.6g} V, high at {high:.6g} V")
+        return (low + high) / 2, high - low
+
+
+def threshold_error(flip_vcr, step):
+    """e_k = VCR* - a/2, in volts (see the module's text)."""
+    _finite(flip_vcr, step)
+    return flip_vcr - step / 2
+
+
+def summarise(errors):
+    """From the signed errors of one sample, {k: e_k}: the worst magnitude and the mean (the
+    mean is the common part, mostly the comparator's offset; the plan's design review, DR7)."""
+    if not errors:
+        raise SearchError("no threshold errors")
+    for value in errors.values():
+        _finite(value)
+    worst_k = max(errors, key=lambda k: abs(errors[k]))
+    return {"worst": abs(errors[worst_k]), "worst_k": worst_k, "mean": sum(errors.values()) / len(errors)}

@@ -1,0 +1,117 @@
+"""Tests of the threshold search (hwmeas.search): known answers, both orders, bad inputs."""
+
+import math
+
+import pytest
+
+from hwmeas.search import Search, SearchError, secant, summarise, threshold_error
+
+STEP = 0.024  # one count at 0.45 V, about 24 mV (the plan, section Budgets)
+
+
+def comparator(offset, gain=1.0):
+    """A noiseless comparator on the column node: the figure is the input-referred differential
+    times a gain, and the decision is its sign. The flip lies at VCR = STEP/2 + offset."""
+
+    def convert(vcr):
+        f = gain * (vcr - (STEP / 2 + offset))
+        return f, f > 0
+
+    return convert
+
+
+def run(search, convert, n):
+    for _ in range(n):
+        vcr = search.next()
+        f, high = convert(vcr)
+        search.add(vcr, f, high)
+    return search.result()
+
+
+@pytest.mark.parametrize("offset", [0.0031, -0.0047, 0.0, 0.0112])
+def test_finds_a_known_flip_within_resolution(offset):
+    flip, width = run(Search(STEP), comparator(offset), 5)
+    assert abs(flip - (STEP / 2 + offset)) <= width / 2 + 1e-9
+    assert width < 100e-6
+    assert threshold_error(flip, STEP) == pytest.approx(offset, abs=50e-6)
+
+
+def test_sign_of_error_follows_the_threshold():
+    # A threshold above the ideal half-count level gives a positive error, below it a negative one.
+    up, _ = run(Search(STEP), comparator(+0.002), 5)
+    down, _ = run(Search(STEP), comparator(-0.002), 5)
+    assert threshold_error(up, STEP) == pytest.approx(+0.002, abs=50e-6)
+    assert threshold_error(down, STEP) == pytest.approx(-0.002, abs=50e-6)
+
+
+def test_a_gain_unlike_one_still_converges_by_secant():
+    # A figure 7 times the input differential: the secant steps correct the first guess.
+    flip, width = run(Search(STEP), comparator(0.003, gain=7.0), 5)
+    assert abs(flip - (STEP / 2 + 0.003)) < 60e-6
+
+
+def test_ideal_error_is_half_a_count_off_if_step_were_doubled():
+    # Catches a factor of 2 in the ideal level: with a = STEP the ideal flip is STEP/2, not STEP.
+    assert threshold_error(STEP / 2, STEP) == 0
+    assert threshold_error(STEP, STEP) == pytest.approx(STEP / 2)
+
+
+def test_first_step_is_the_ideal_level():
+    assert Search(STEP).first() == pytest.approx(0.012)
+
+
+def test_secant_root():
+    assert secant(0.0, -1.0, 2.0, 1.0) == pytest.approx(1.0)
+    assert secant(2.0, 1.0, 0.0, -1.0) == pytest.approx(1.0)
+    with pytest.raises(SearchError):
+        secant(0.0, 1.0, 1.0, 1.0)
+
+
+def test_steps_stay_within_one_count():
+    search = Search(STEP)
+    with pytest.raises(SearchError, match="outside"):
+        search.add(1.5 * STEP, 0.0, True)
+    # A threshold beyond +-1 count: every decision is the same, so no result.
+    convert = comparator(0.05)
+    for _ in range(5):
+        vcr = search.next()
+        assert abs(vcr) <= STEP * (1 + 1e-9)
+        search.add(vcr, *convert(vcr))
+    with pytest.raises(SearchError, match="no bracket"):
+        search.result()
+
+
+def test_non_monotonic_decisions_fail():
+    search = Search(STEP)
+    search.add(0.010, 1.0, True)
+    search.add(0.012, -1.0, False)
+    with pytest.raises(SearchError, match="not monotonic"):
+        search.result()
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "1.0"])
+def test_garbled_values_fail(bad):
+    search = Search(STEP)
+    with pytest.raises(SearchError):
+        search.add(bad, 0.0, True)
+    with pytest.raises(SearchError):
+        threshold_error(bad, STEP)
+
+
+def test_summary_picks_the_worst_magnitude_in_both_orders():
+    a = {1: 0.001, 2: -0.004, 3: 0.002}
+    b = {3: 0.002, 2: -0.004, 1: 0.001}
+    for errors in (a, b):
+        found = summarise(errors)
+        assert found["worst"] == pytest.approx(0.004)
+        assert found["worst_k"] == 2
+        assert found["mean"] == pytest.approx(-1e-3 / 3)
+    assert summarise({1: 0.003, 2: -0.001})["worst_k"] == 1
+    assert summarise({2: -0.001, 1: 0.003})["worst_k"] == 1
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(SearchError):
+        summarise({})
+    with pytest.raises(SearchError):
+        summarise({1: math.nan})
