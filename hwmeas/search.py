@@ -45,12 +45,13 @@ class Search:
     step: float               # one count at the column node, V (the nominal a)
     limit_counts: float = 1.0  # VCR stays within +-limit_counts * step of VSS
     resolution: float = 20e-6  # V: steps closer than this to one taken are replaced by bisection
+    slope: float = 1.0         # the figure's change per volt of VCR, for the first step only
     steps: list = field(default_factory=list)
 
     def __post_init__(self):
-        _finite(self.step, self.limit_counts)
-        if self.step <= 0:
-            raise SearchError(f"one count must be positive, not {self.step}")
+        _finite(self.step, self.limit_counts, self.slope)
+        if self.step <= 0 or self.slope <= 0:
+            raise SearchError(f"one count and the slope must be positive, not {self.step}, {self.slope}")
 
     @property
     def bound(self):
@@ -77,7 +78,7 @@ class Search:
         figure is taken to move one-for-one with VCR, as the column node's differential does)."""
         if len(self.steps) == 1:
             vcr, f, _ = self.steps[0]
-            return vcr - f
+            return vcr - f / self.slope
         (x0, f0, _), (x1, f1, _) = self.steps[-2], self.steps[-1]
         return secant(x0, f0, x1, f1) if f1 != f0 else x1
 

@@ -1,0 +1,76 @@
+power: the analog blocks' power at 100 kS/s in fast mode, the plan's workload
+* The plan, section Budgets (power workload) and section Benches, bench power; the design
+* review, DR5. The whole column with its SAR logic in d_cosim (the power harness): the
+* weights 0xA5C3 written, then four conversions at 100 kS/s (one start every 10 cycles of the
+* 1 MHz clock) with 4, 8, 12 and 16 rows active. Over exactly those 40 cycles (the marker
+* pwin, from rising edge 69 to 109) it averages:
+*   analog_uw  VDDA (bits, write driver, DAC and offset drivers) plus the comparator's VDD
+*   lines_uw   VDDL, the kit interface cells that drive every gate line (printed apart, a
+*              cross-check of the flow's line power; DR5)
+*   array_uw   VDDA alone
+* and prints count_errors of the four conversions (they must be right for the figure to
+* count). The clock is fast mode's; the rows run this bench at the typical corner only.
+
+.include $ROOT/cells/humwell.spice
+.include $ROOT/benches/lib/sar_power.spice
+
+.param per = 1u
+.param tramp = 2u
+.csparam per_c = {per}
+.csparam vdda_c = {vdda}
+.csparam vdd_c = {vdd}
+
+* ---- supplies, each through a small source resistance; VDDA ramps up before the writes
+vvdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 1
+vvddl vddl_s 0 {vdd}
+rvddl vddl_s vddl 1
+vvdda vdda_s 0 pwl(0 0 {tramp} {vdda})
+rvdda vdda_s vdda 1
+vvss VSS 0 0
+* ---- the clock: real edges (2 ns) through a source resistance into the harness
+vclk clk_s 0 pulse(0 {vdd} {per/2} 2n 2n {per/2 - 2n} {per})
+rclk clk_s clk 100
+
+xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
++ x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
++ xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0
++ rst ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout VSS dec vdda vdd VSS humwell
+
+* fin rises at rising edge 109 (edge n at (n - 1/2) T)
+.tran {per / 20} {109 * per}
+* the window: rising edges 69 to 109
+.meas tran pa avg par('-i(vvdda) * v(vdda_s)') from={68.5 * per} to={108.5 * per}
+.meas tran pc avg par('-i(vvdd) * v(vdd_s)') from={68.5 * per} to={108.5 * per}
+.meas tran pl avg par('-i(vvddl) * v(vddl_s)') from={68.5 * per} to={108.5 * per}
+.meas tran analog_uw param='(pa + pc) * 1e6'
+.meas tran array_uw param='pa * 1e6'
+.meas tran lines_uw param='pl * 1e6'
+
+.control
+set num_threads=1
+run
+meas tran tfin when v(fin) = 0.5 rise=1
+* a sequence that never finished has no tfin: the next line then stops the run with an error
+let finished = tfin
+meas tran tw1 when v(pwin) = 0.5 rise=1
+meas tran tw2 when v(pwin) = 0.5 fall=1
+let tend = time[length(time) - 1] - 0.25 * per_c
+let ce = 0
+foreach b 0 1 2 3 4 5 6 7
+  set n1 = "count_err{$b}"
+  meas tran cbit find v($n1) at=$&tend
+  if cbit > 0.5
+    let ce = ce + 2^$b
+  end
+end
+* the window of the averages must be the marker's
+if abs(tw1 - 68.5 * per_c) > 0.1 * per_c
+  echo "Error: the power window does not start at the marker"
+end
+if abs(tw2 - 108.5 * per_c) > 0.1 * per_c
+  echo "Error: the power window does not end at the marker"
+end
+echo "count_errors = $&ce"
+.endc
+.end

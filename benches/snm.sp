@@ -1,0 +1,60 @@
+snm: hold static noise margin of the humwell bit and of a plain 6T cell beside it
+* The bit holds with its word line low (WL at VSS), its bitlines at VDDA as the write
+* driver keeps them between writes. Seevinck's method: two hw_half cross-connected, one
+* series noise source in each feedback path, both of the same value vn and poled so
+* that a positive vn pushes the bit from q = 1 towards q = 0:
+*     input of half A (OUT = q)  = qb + vn
+*     input of half B (OUT = qb) = q  - vn
+* vn is swept slowly from -0.5 V (q = 1 forced) up to +0.5 V and back: on the way up the
+* bit loses q = 1 at vn = +SNM of that state (the flip point), on the way down it loses
+* q = 0 at vn = -SNM of that state. The hold SNM is the smaller of the two.
+* The sweep is a transient ramp, so that the bit keeps its state up to the flip by
+* continuity: a DC sweep under the kit's HSPICE-compatible mode (ngbehavior=hsa) restarts
+* each point by gmin stepping, which lands in either state. The ramp is quasi-static,
+* 0.01 V/s (100 s a way): in trial runs, ramps of 10 s and 100 s gave flip points within
+* 1 mV of each other (tt, ss, snfp) and of a DC sweep run without that mode (tt), while
+* 1 ms and 10 ms ramps read 57 and 16 mV high at tt (the currents near a flip are tiny).
+* The noise sources are the measurement's own (VCVS copying one ramped source), not part
+* of the circuit. Beyond any array supply (0.45-0.55 V) the cell is monostable.
+* A plain 6T cell of the same pull-up, pull-down and access sizes, wells at VDDA, sits
+* beside it on its own noise sources (the same ramp).
+* The flip points are found from the ramped data by hwmeas.snm (the post script), which
+* prints hold_mv (the bit), plain_mv (the 6T) and gain_mv (their difference), in mV.
+
+* plain 6T half of the same device sizes as hw_half (pull-up, pull-down, access), its
+* pull-up's well at VDDA and no bias inverter: keep equal to cells/hw_half.spice
+.subckt snm_half6t BLX WL IN OUT VDDA VSS
+xpu OUT IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xac BLX WL OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends snm_half6t
+
+vdda vdda 0 {vdda}
+vss vss 0 0
+* the noise voltage: -0.5 V, up to +0.5 V at 100 s, back to -0.5 V at 200 s
+vn nz 0 pwl(0 -0.5 100 0.5 200 -0.5)
+
+* ---- the body-biased bit: half A (OUT = q, well b1), half B (OUT = qb, well b2)
+xa vdda vss ina q b1 vdda vss hw_half
+xb vdda vss inb qb b2 vdda vss hw_half
+ea ina qb nz 0 1
+eb inb q nz 0 -1
+
+* ---- the plain 6T cell
+xa6 vdda vss ina6 q6 vdda vss snm_half6t
+xb6 vdda vss inb6 qb6 vdda vss snm_half6t
+ea6 ina6 qb6 nz 0 1
+eb6 inb6 q6 nz 0 -1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* enough digits that the short steps at a flip keep distinct times
+option numdgt=12
+* steps of 25 ms: 0.25 mV of vn
+tran 25m 200
+wrdata snm_bit.txt v(nz) v(q) v(qb)
+wrdata snm_6t.txt v(nz) v(q6) v(qb6)
+.endc
+.end

@@ -1,0 +1,374 @@
+// tb_hw_sar: Icarus bench of hw_sar alone (self-checking; bench-only code).
+//
+// Around the logic: an array model written only through wl/wen/dout, and an ideal
+// comparator that decides at each falling clkc edge dec = (n >= D), with n from the rows
+// whose xr is high and the array's weights, and D decoded from gn. Beside it, a reference
+// model written independently by cycle number (the plan, section Conversion) predicts every
+// output level in each half cycle; the bench compares all outputs at the middle of each half
+// cycle, checks that every line moves only at a clock edge, and that xr/xb of a row are never
+// high together and one edge apart.
+//
+// It prints "failures = N" and "unknown_outputs = N" (outputs X or Z after reset), and
+// "checks = N" (comparisons made); it ends with $fatal when either count is not zero.
+
+`timescale 1ns / 1ps
+
+module tb_hw_sar;
+
+    // ---- the logic
+    logic        rst_n;                  // X until the first statement: a real falling edge
+    logic        clk = 1'b0, quiet = 1'b0, start = 1'b0, we = 1'b0, din = 1'b0;
+    logic [15:0] x = '0;
+    logic [3:0]  addr = '0;
+    logic        dec = 1'b0;
+    logic [4:0]  count, gn;
+    logic        done, ready, rst, ofsn, clkc, qen, wen, dout;
+    logic [15:0] wl, xr, xb;
+
+    hw_sar dut (.*);
+
+    // Icarus 13's $countones miscounts an expression that holds a net (9 for 16'h0000 & a
+    // variable), so the bench counts for itself.
+    function automatic int ones(input logic [15:0] v);
+        int n = 0;
+        for (int i = 0; i < 16; i++) n += (v[i] === 1'b1);
+        return n;
+    endfunction
+
+    // Icarus 13's $isunknown reports 1 for a known concatenation of nets wider than 64 bits,
+    // so unknown outputs are found by a reduction, which is X for any X or Z bit.
+    function automatic bit any_unknown();
+        return (^{count, done, ready, wl, xr, xb, rst, ofsn, gn, clkc, qen, wen, dout}) === 1'bx;
+    endfunction
+
+    // ---- bookkeeping
+    int failures = 0, unknown = 0, checks = 0, conversions = 0, writes = 0;
+    realtime half = 500.0;      // half a clock period, ns (fast mode: 1 MHz)
+    realtime t_pos = -1.0, t_neg = -1.0;
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 40) $display("FAIL %0t: %s", $realtime, what);
+    endtask
+
+    // ---- clock
+    initial forever begin
+        #(half) t_pos = $realtime; clk = 1'b1;
+        #(half) t_neg = $realtime; clk = 1'b0;
+    end
+
+    // ---- array model: a falling word line stores dout in its row (written through lines only)
+    logic [15:0] arr = '0;
+    realtime t_wl_rise = 0, t_wl_fall = -1e9, t_wen_rise = 0;
+    logic    dout_at_wen;
+    always @(posedge wen) begin t_wen_rise = $realtime; #1 dout_at_wen = dout; end
+    always @(wl) if (rst_n === 1'b1) begin
+        if (ones(wl) > 1) fail($sformatf("more than one word line: %h", wl));
+        if (wl !== '0) begin
+            t_wl_rise = $realtime;
+            if (wen !== 1'b1) fail("word line high without wen");
+            if ($realtime - t_wen_rise != 2 * half) fail("wen does not lead the word line by one cycle");
+            if (dout !== dout_at_wen) fail("dout moved between wen and the word line");
+        end
+    end
+    for (genvar i = 0; i < 16; i++) begin : g_row
+        always @(negedge wl[i]) if (rst_n === 1'b1) begin
+            t_wl_fall = $realtime;
+            if ($realtime - t_wl_rise != 2 * half) fail($sformatf("wl%0d not high for exactly one cycle", i));
+            if (wen === 1'b1) arr[i] = dout;
+            writes++;
+        end
+    end
+    always @(negedge wen) if (rst_n) begin
+        if ($realtime - t_wl_fall != 2 * half) fail("wen does not trail the word line by one cycle");
+        if (dout !== dout_at_wen) fail("dout moved while wen was high");
+    end
+
+    // ---- ideal comparator: decides at clkc falling
+    function automatic int dac_code(input logic [4:0] g);
+        if (!g[0]) return 16;                         // b4: every group
+        return 8 * !g[4] + 4 * !g[3] + 2 * !g[2] + !g[1];
+    endfunction
+    int trials = 0;
+    always @(negedge clkc) if (rst_n) begin
+        if (clk !== 1'b0 || $realtime != t_neg) fail("clkc falls away from a falling clock edge");
+        if (rst !== 1'b0 || ofsn !== 1'b0) fail("comparator fired while rst or ofsn is high");
+        if ((xr & xb) !== '0) fail("comparator fired with a row's xr and xb both high");
+        if (!g0_consistent(gn)) fail($sformatf("gn %b is no trial code", gn));
+        dec = (ones(xr & arr) >= dac_code(gn));
+        trials++;
+    end
+    function automatic bit g0_consistent(input logic [4:0] g);
+        return g[0] || g[4:1] == 4'b0000;             // b4 drives every group
+    endfunction
+
+    // ---- rows: never together, one clock edge apart
+    realtime t_xb_fall[16], t_xr_fall[16];
+    for (genvar i = 0; i < 16; i++) begin : g_line
+        always @(xr[i] or xb[i]) if ((xr[i] & xb[i]) === 1'b1) fail($sformatf("x%0d and xb%0d both high", i, i));
+        always @(negedge xb[i]) t_xb_fall[i] = $realtime;
+        always @(negedge xr[i]) t_xr_fall[i] = $realtime;
+        always @(posedge xr[i]) if (rst_n && $realtime - t_xb_fall[i] != half)
+            fail($sformatf("x%0d rises %0t after xb%0d fell, not half a cycle", i, $realtime - t_xb_fall[i], i));
+        always @(posedge xb[i]) if (rst_n && $realtime - t_xr_fall[i] != half && t_xr_fall[i] > t_xb_fall[i])
+            fail($sformatf("xb%0d rises %0t after x%0d fell, not half a cycle", i, $realtime - t_xr_fall[i], i));
+    end
+
+    // ---- every line moves only at a clock edge
+    wire [65:0] lines = {wl, xr, xb, rst, ofsn, gn, clkc, qen, wen, dout, done, ready, count};
+    always @(lines) if (rst_n && $realtime != t_pos && $realtime != t_neg && $realtime > 0)
+        fail($sformatf("a line moved away from a clock edge: %h", lines));
+
+    // ---- reference model, by cycle number (written apart from the logic)
+    typedef enum {M_IDLE, M_CONV, M_WRITE} mode_e;
+    mode_e       m_mode = M_IDLE;
+    int          m_cyc = 0;
+    logic [15:0] m_x = '0, m_w = '0;
+    logic [3:0]  m_a = '0;
+    logic        m_d = 1'b0, m_q = 1'b0, m_b4 = 1'b0;
+    logic [4:0]  m_code [2:6];
+    logic [4:0]  m_count = '0, m_next = '0;
+    bit          m_ready;
+
+    function automatic logic [4:0] gn_of(input logic [4:0] d);
+        logic b4;
+        b4 = d[4];
+        return ~{d[3] | b4, d[2] | b4, d[1] | b4, d[0] | b4, b4};
+    endfunction
+
+    task automatic m_plan(input int n);               // the trial codes of an ideal search
+        logic [4:0] bits;
+        bits = '0;
+        m_code[2] = 5'd16;
+        m_b4 = (n >= 16);
+        if (m_b4) begin
+            for (int c = 3; c <= 6; c++) m_code[c] = 5'd16;
+            m_next = 5'd16;
+        end else begin
+            for (int k = 3; k >= 0; k--) begin
+                m_code[6 - k] = bits | (5'd1 << k);
+                if (n >= (bits | (5'd1 << k))) bits = bits | (5'd1 << k);
+            end
+            m_next = bits;
+        end
+    endtask
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            m_mode = M_IDLE; m_cyc = 0; m_count = '0; m_q = 1'b0; m_d = 1'b0;
+        end else begin
+            m_ready = (m_mode == M_IDLE) || (m_mode == M_CONV && m_cyc == 7);
+            if (m_mode == M_CONV && m_cyc == 7) m_mode = M_IDLE;
+            if (m_mode == M_WRITE && m_cyc == 2) begin m_mode = M_IDLE; m_w[m_a] = m_d; end
+            if (m_ready && we) begin
+                m_mode = M_WRITE; m_cyc = 0; m_a = addr; m_d = din;
+            end else if (m_ready && start) begin
+                m_mode = M_CONV; m_cyc = 0; m_x = x; m_q = quiet;
+                m_plan(ones(x & m_w));
+            end else if (m_mode != M_IDLE) begin
+                m_cyc++;
+            end
+            if (m_mode == M_CONV && m_cyc == 7) m_count = m_next;
+        end
+    end
+
+    // compare every output with the model in the middle of each half cycle
+    task automatic compare(input bit h);               // h = 1: second (clock low) half
+        bit c0 = m_mode == M_CONV;
+        int c = m_cyc;
+        logic [15:0] e_xr, e_xb, e_wl;
+        logic e_rst, e_ofsn, e_clkc, e_wen, e_done, e_ready;
+        logic [4:0] e_gn;
+        if (rst_n !== 1'b1) return;
+        e_rst   = !(c0 && c >= 1);
+        e_xr    = (c0 && ((c == 1 && h) || (c >= 2 && c <= 6))) ? m_x : '0;
+        e_xb    = (c0 && ((c >= 1 && c <= 6) || (c == 7 && !h))) ? ~m_x : '1;
+        e_ofsn  = !(c0 && ((c == 1 && h) || c >= 2));
+        e_gn    = (c0 && c >= 2 && c <= 6) ? gn_of(m_code[c]) : 5'b11111;
+        e_clkc  = !(c0 && h && c >= 2 && c <= 6 && (c == 2 || !m_b4));
+        e_done  = c0 && c == 7;
+        e_ready = (m_mode == M_IDLE) || e_done;
+        e_wen   = m_mode == M_WRITE;
+        e_wl    = (m_mode == M_WRITE && c == 1) ? (16'b1 << m_a) : '0;
+        checks++;
+        if (any_unknown()) begin
+            unknown++;
+            if (unknown <= 10) $display("UNKNOWN %0t: count %b done %b ready %b wl %h xr %h xb %h rst %b ofsn %b gn %b clkc %b qen %b wen %b dout %b",
+                $realtime, count, done, ready, wl, xr, xb, rst, ofsn, gn, clkc, qen, wen, dout);
+        end
+        if (rst !== e_rst)     fail($sformatf("rst %b, expected %b (cycle %0d.%0d)", rst, e_rst, c, h));
+        if (xr !== e_xr)       fail($sformatf("xr %h, expected %h (cycle %0d.%0d)", xr, e_xr, c, h));
+        if (xb !== e_xb)       fail($sformatf("xb %h, expected %h (cycle %0d.%0d)", xb, e_xb, c, h));
+        if (ofsn !== e_ofsn)   fail($sformatf("ofsn %b, expected %b (cycle %0d.%0d)", ofsn, e_ofsn, c, h));
+        if (gn !== e_gn)       fail($sformatf("gn %b, expected %b (cycle %0d.%0d)", gn, e_gn, c, h));
+        if (clkc !== e_clkc)   fail($sformatf("clkc %b, expected %b (cycle %0d.%0d)", clkc, e_clkc, c, h));
+        if (done !== e_done)   fail($sformatf("done %b, expected %b", done, e_done));
+        if (ready !== e_ready) fail($sformatf("ready %b, expected %b", ready, e_ready));
+        if (wen !== e_wen)     fail($sformatf("wen %b, expected %b", wen, e_wen));
+        if (wl !== e_wl)       fail($sformatf("wl %h, expected %h", wl, e_wl));
+        if (qen !== m_q)       fail($sformatf("qen %b, expected the captured quiet %b", qen, m_q));
+        if (dout !== m_d)      fail($sformatf("dout %b, expected the captured din %b", dout, m_d));
+        if (!(c0 && c >= 3 && c <= 6) && count !== m_count)
+            fail($sformatf("count %0d, expected %0d (cycle %0d)", count, m_count, c));
+    endtask
+
+    always @(posedge clk) if (rst_n) begin #(half / 2) compare(0); end
+    always @(negedge clk) if (rst_n) begin #(half / 2) compare(1); end
+
+    // reset levels (reset is checked apart: the model does not run in reset)
+    task automatic check_reset(input string when);
+        checks++;
+        if (any_unknown()) begin
+            unknown++;
+            $display("UNKNOWN %0t: an output is X or Z in reset (%s)", $realtime, when);
+        end
+        if (rst !== 1'b1 || xb !== '1 || gn !== '1 || ofsn !== 1'b1 || clkc !== 1'b1)
+            fail($sformatf("reset levels (%s): rst %b xb %h gn %b ofsn %b clkc %b", when, rst, xb, gn, ofsn, clkc));
+        if (xr !== '0 || wl !== '0 || wen !== 1'b0 || done !== 1'b0 || ready !== 1'b0)
+            fail($sformatf("reset (%s): xr %h wl %h wen %b done %b ready %b", when, xr, wl, wen, done, ready));
+    endtask
+
+    // ---- stimulus: the user, driving requests at rising edges (valid/ready)
+    int unsigned seed = 32'd20240611;       // fixed
+
+    task automatic do_write(input logic [3:0] a, input logic d);
+        we <= 1'b1; addr <= a; din <= d;
+        @(posedge clk); while (!ready) @(posedge clk);   // accepted at this edge
+        we <= 1'b0; addr <= $urandom(seed); din <= $urandom(seed);   // move right after
+    endtask
+
+    // convert: start until accepted, x changed right after, then wait for done
+    task automatic convert(input logic [15:0] xv, input logic q, output logic [4:0] got);
+        start <= 1'b1; x <= xv; quiet <= q;
+        @(posedge clk); while (!(ready && !we)) @(posedge clk);
+        start <= 1'b0; x <= $urandom(seed); quiet <= !q;  // the captured values must hold
+        @(posedge clk); while (!done) @(posedge clk);
+        got = count;
+        conversions++;
+    endtask
+
+    task automatic expect_count(input logic [15:0] xv, input int n, input logic q = 1'b0);
+        logic [4:0] got;
+        convert(xv, q, got);
+        if (got != n) fail($sformatf("x %h: count %0d, expected %0d", xv, got, n));
+    endtask
+
+    logic [4:0]  got;
+    logic [15:0] w, xv;
+    int          fired;
+    initial begin
+        // reset with the clock running: levels, no unknown output
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #(half / 2) check_reset("held");
+        @(posedge clk) rst_n <= 1'b1;                    // synchronous release
+
+        // all ones, every count 0..16 (the b4 rule at 16)
+        for (int a = 0; a < 16; a++) do_write(a, 1'b1);
+        for (int n = 0; n <= 16; n++) begin
+            fired = trials;
+            expect_count((17'd1 << n) - 1, n);
+            if (n == 16 && trials - fired != 1) fail("b4 rule: the comparator fired after b4 was kept");
+            if (n < 16 && trials - fired != 5) fail($sformatf("count %0d took %0d trials, not 5", n, trials - fired));
+        end
+        if (arr !== 16'hFFFF) fail($sformatf("array %h after writing all ones", arr));
+
+        // the pattern, each bit read as a single-row count, all rows, each bit again
+        for (int a = 0; a < 16; a++) do_write(a, 16'hA5C3 >> a);
+        if (arr !== 16'hA5C3) fail($sformatf("array %h, expected a5c3", arr));
+        for (int i = 0; i < 16; i++) expect_count(16'd1 << i, (16'hA5C3 >> i) & 1);
+        expect_count(16'hFFFF, 8);
+        for (int i = 0; i < 16; i++) expect_count(16'd1 << i, (16'hA5C3 >> i) & 1);
+
+        // random weights and rows (fixed seed)
+        for (int k = 0; k < 12; k++) begin
+            w = $urandom(seed);
+            for (int a = 0; a < 16; a++) do_write(a, w[a]);
+            for (int m = 0; m < 6; m++) begin
+                xv = $urandom(seed);
+                expect_count(xv, ones(xv & w));
+            end
+        end
+
+        // two writes requested back to back during a conversion: both wait for its end
+        for (int a = 0; a < 16; a++) do_write(a, 1'b1);
+        fork
+            expect_count(16'h0FFF, 12);
+            begin
+                @(negedge rst);                          // the conversion runs
+                repeat (2) @(posedge clk);
+                do_write(4'd3, 1'b0);
+                do_write(4'd12, 1'b0);
+            end
+        join
+        repeat (6) @(posedge clk);
+        if (arr !== 16'hEFF7) fail($sformatf("back-to-back writes: array %h, expected eff7", arr));
+        expect_count(16'hFFFF, 14);
+
+        // start and we together: the write wins, start waits and converts the new weights
+        start <= 1'b1; x <= 16'hFFFF; we <= 1'b1; addr <= 4'd0; din <= 1'b0;
+        @(posedge clk); while (!ready) @(posedge clk);  // the write is accepted here
+        we <= 1'b0;
+        @(posedge clk); while (!ready) @(posedge clk);  // and start only after it
+        start <= 1'b0; x <= 16'h0000;
+        @(posedge clk); while (!done) @(posedge clk);
+        if (count != 13) fail($sformatf("start after a winning write: count %0d, expected 13", count));
+
+        // start held high: conversions every 8 cycles, each with its own cycle 0 in reset
+        start <= 1'b1; x <= 16'h00FF;
+        repeat (3) begin
+            @(posedge clk); while (!done) @(posedge clk);
+            if (count != 6) fail($sformatf("back-to-back conversion: count %0d, expected 6", count));
+            conversions++;
+        end
+        start <= 1'b0;
+        repeat (10) @(posedge clk);
+
+        // a start during a write waits for the write's end
+        fork
+            do_write(4'd0, 1'b1);
+            begin
+                @(posedge clk);
+                expect_count(16'hFFFF, 14);
+            end
+        join
+
+        // quiet mode: a 4x slower clock, quiet captured
+        @(negedge clk) half = 2000.0;
+        repeat (2) @(posedge clk);
+        expect_count(16'h00F0, 4, 1'b1);
+        expect_count(16'hFFFF, 14, 1'b1);
+        expect_count(16'h0001, 1, 1'b0);
+        @(negedge clk) half = 500.0;
+        repeat (2) @(posedge clk);
+
+        // asynchronous reset in the middle of a conversion: reset levels at once
+        start <= 1'b1; x <= 16'hFFFF;
+        @(posedge clk); while (!ready) @(posedge clk);
+        start <= 1'b0;
+        repeat (3) @(posedge clk);
+        #(half / 3) rst_n = 1'b0;
+        #1 check_reset("asserted in a conversion");
+        repeat (2) @(posedge clk);
+        #(half / 2) check_reset("held again");
+        @(posedge clk) rst_n <= 1'b1;
+        expect_count(16'hFFFF, 14);
+        expect_count(16'h8001, 2);
+
+        repeat (3) @(posedge clk);
+        $display("conversions = %0d", conversions);
+        $display("writes = %0d", writes);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown);
+        if (failures != 0 || unknown != 0) $fatal(1, "hw_sar bench failed");
+        $finish;
+    end
+
+    initial begin
+        #50ms;
+        $display("failures = %0d", failures + 1);
+        $fatal(1, "time-out");
+    end
+
+endmodule

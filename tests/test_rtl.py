@@ -1,0 +1,121 @@
+"""The SAR logic in Icarus: the RTL bench of hw_sar, the bench-only tops of the d_cosim harness,
+and slips planted in a copy of the RTL that the bench must catch.
+
+Builds with iverilog -g2012 and runs vvp in a temporary folder; a missing tool fails."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "hw_sar.sv"
+TB = ROOT / "tests" / "rtl" / "tb_hw_sar.sv"
+TOPS = [ROOT / "benches" / "sv" / f"{name}.sv" for name in ("func_top", "power_top", "thresh_top", "sar_user")]
+
+
+def _tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed: the logic's bench cannot run"
+    return path
+
+
+def _build_and_run(folder, top, sources):
+    vvp = folder / f"{top}.vvp"
+    subprocess.run([_tool("iverilog"), "-g2012", "-s", top, "-o", str(vvp), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run([_tool("vvp"), "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout
+
+
+def _figures(text):
+    return {name: int(value) for name, value in re.findall(r"(?m)^(\w+) = (-?\d+)\s*$", text)}
+
+
+def test_rtl_bench_passes(tmp_path):
+    code, out = _build_and_run(tmp_path, "tb_hw_sar", [TB, RTL])
+    figures = _figures(out)
+    assert "failures" in figures and "unknown_outputs" in figures, out[-2000:]
+    assert figures["failures"] == 0, out[-4000:]
+    assert figures["unknown_outputs"] == 0, out[-4000:]
+    assert code == 0, out[-2000:]
+    # the bench did its work: every count, the pattern and the random runs
+    assert figures["conversions"] >= 130
+    assert figures["writes"] >= 240
+    assert figures["checks"] >= 4000
+
+
+# Each slip is one a designer could make; the bench must count failures for each.
+SLIPS = {
+    "xb rises with x falling": ("assign xb    = ~(xc & {16{p | n1}});", "assign xb    = ~(xc & {16{p}});"),
+    "ofsn up half a cycle early": ("assign ofsn  = ~(n1 | c7);", "assign ofsn  = ~n1;"),
+    "comparator fired after b4 kept": ("en(t & (first | ~r[4]))", "en(t)"),
+    "gn groups 8 and 4 swapped": ("code[3] | code[4], code[2] | code[4]", "code[2] | code[4], code[3] | code[4]"),
+    "x not captured": ("assign xr    = xc & {16{p & n1}};", "assign xr    = x & {16{p & n1}};"),
+    "start beats we": ("assign acc_st = ready & start & ~we;", "assign acc_st = ready & start;"),
+    "word line in the first write cycle": ("assign w1    = j[2] & j[1] & ~j[0] & ~j[3];",
+                                           "assign w1    = j[2] & ~j[0] & ~j[3];"),
+    "no start in cycle 7": ("assign ready  = rst_n & (idle | c7);", "assign ready  = rst_n & idle;"),
+}
+
+
+@pytest.mark.parametrize("slip", SLIPS)
+def test_rtl_bench_catches_slip(tmp_path, slip):
+    before, after = SLIPS[slip]
+    text = RTL.read_text()
+    assert text.count(before) == 1, f"the slip's line is no longer in the RTL: {before}"
+    copy = tmp_path / "hw_sar.sv"
+    copy.write_text(text.replace(before, after))
+    code, out = _build_and_run(tmp_path, "tb_hw_sar", [TB, copy])
+    figures = _figures(out)
+    assert code != 0
+    assert figures.get("failures", 0) + figures.get("unknown_outputs", 0) > 0
+
+
+def test_reset_levels_without_clock_edge_fail_when_x(tmp_path):
+    """The reset check itself: an output left unknown in reset must be counted."""
+    text = RTL.read_text()
+    before = "            qc <= 1'b0;\n"
+    assert text.count(before) == 1
+    copy = tmp_path / "hw_sar.sv"
+    copy.write_text(text.replace(before, ""))
+    code, out = _build_and_run(tmp_path, "tb_hw_sar", [TB, copy])
+    assert code != 0
+    assert _figures(out).get("unknown_outputs", 0) > 0
+
+
+# The tops' schedule in rising edges from t = 0 (edge n at (n - 1/2) T with the deck's clock,
+# low for its first half period). The decks' stop times and windows rest on these numbers.
+SCHEDULE = {
+    "func_fast_fin_edge": 582,      # quiet = 0: 582 cycles, 582 us at 1 MHz
+    "func_quiet_fin_edge": 221,     # quiet = 1: 221 cycles, 884 us at 250 kHz
+    "func_fast_pat_edge": 221,
+    "func_fast_first_conv_edge": 69,
+    "power_pwin_rise_edge": 69,
+    "power_pwin_fall_edge": 109,
+    "power_fin_edge": 109,          # 109 cycles, 109 us at 1 MHz
+    "thresh_first_accept_edge": 69,  # conversion m accepted at 69 + 9 m, its cycle 7 at 76 + 9 m
+    "thresh_conv79_accept_edge": 780,
+    "thresh_conv79_done_edge": 787,
+    "thresh_fin_edge": 788,         # 788 cycles, 3152 us at 250 kHz
+    "func_fast_count_err": 0,
+    "func_fast_read_err": 0,
+    "func_quiet_count_err": 0,
+    "func_quiet_read_err": 0,
+    "power_count_err": 0,
+    "func_fast_conversions": 50,
+    "func_quiet_conversions": 17,
+    "power_conversions": 4,
+    "thresh_conversions": 80,
+    "failures": 0,
+}
+
+
+def test_tops_against_ideal_column(tmp_path):
+    code, out = _build_and_run(tmp_path, "tb_tops", [ROOT / "tests" / "rtl" / "tb_tops.sv", *TOPS, RTL])
+    figures = _figures(out)
+    assert code == 0, out[-3000:]
+    for name, value in SCHEDULE.items():
+        assert figures.get(name) == value, f"{name}: {figures.get(name)}, expected {value}\n{out[-3000:]}"
