@@ -15,6 +15,8 @@ colshare: the column's unit-capacitance share and the reference's match, AC char
 *   dac_match_pct = 100 (v(COL)/v(DACN) - 1)               (project row dac_match, +-0.15 %)
 * Every line is held by a kit sky130_fd_sc_hd buffer on its own supply VDDL.
 
+.include $ROOT/cells/humwell.spice
+
 * ---- supplies through small source resistances; VDDA carries the test signal
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
@@ -55,12 +57,6 @@ lbn mid xtop.xcomp.DN 1e9
 .nodeset v(xtop.xcol.xbit12.q)={vdda} v(xtop.xcol.xbit12.qb)=0 v(xtop.xcol.xbit13.q)={vdda} v(xtop.xcol.xbit13.qb)=0
 .nodeset v(xtop.xcol.xbit14.q)={vdda} v(xtop.xcol.xbit14.qb)=0 v(xtop.xcol.xbit15.q)={vdda} v(xtop.xcol.xbit15.qb)=0
 
-.ac lin 1 100k 100k
-.meas ac gcol find vm(xtop.col) at=100k
-.meas ac gdac find vm(xtop.dacn) at=100k
-.meas ac share_pct param='100 * gcol'
-.meas ac dac_share_pct param='100 * gdac'
-.meas ac dac_match_pct param='100 * (gcol / gdac - 1)'
 
 .control
 set num_threads=1
@@ -81,6 +77,14 @@ print okbits v(xtop.col) v(xtop.dacn) v(xtop.xcomp.tail)
 if okbits < 0.5
   echo "Error: the operating point is not the conversion state (a bit does not hold 1)"
 end
-run
+ac lin 5 50k 200k
+meas ac gcol find vm(xtop.col) at=100k
+meas ac gdac find vm(xtop.dacn) at=100k
+let share = 100 * gcol
+let dshare = 100 * gdac
+let match = 100 * (gcol / gdac - 1)
+echo "share_pct = $&share"
+echo "dac_share_pct = $&dshare"
+echo "dac_match_pct = $&match"
 .endc
 .end

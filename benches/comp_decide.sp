@@ -24,7 +24,11 @@
 * Prints: dec1 dec2 dec3 (DEC half a cycle after each CLKC fall, in units of VDD),
 * errors (decisions that are wrong), dv1_uv dv2_uv dv3_uv, t_dec2_ns and t_dec3_ns (from
 * CLKC's 50% fall to DEC within 10% of its new rail), and e_dec_pj (the comparator's energy
-* from its VDD over the clock cycle of the second decision, reset edge included).
+* from its VDD over the clock cycle of the second decision, reset edge included), and
+* kick_col_mv, kick_dacn_mv: how far each input has moved 60 ns into the third decision
+* (the comparator's kickback; the two differ where the nodes' fast capacitance differs:
+* the DAC's driven units sit behind weak-inversion pull-ups, the column-like node's
+* plates here are tied to VSS).
 
 .param code = 8
 .param per = {quiet > 0.5 ? 4u : 1u}
@@ -198,6 +202,17 @@ let t_dec2_ns = (tv2 - tf2)*1e9
 let t_dec3_ns = (tv3 - tf3)*1e9
 echo "t_dec2_ns = $&t_dec2_ns"
 echo "t_dec3_ns = $&t_dec3_ns"
+* the kickback: how far each input moves from 5 ns before the third CLKC fall to 60 ns after
+let w0 = 8.5*per - 5n
+let w1 = 8.5*per + 60n
+meas tran kc0 find v(COL) at=$&w0
+meas tran kc1 find v(COL) at=$&w1
+meas tran kn0 find v(DACN) at=$&w0
+meas tran kn1 find v(DACN) at=$&w1
+let kick_col_mv = (kc1 - kc0)*1e3
+let kick_dacn_mv = (kn1 - kn0)*1e3
+echo "kick_col_mv = $&kick_col_mv"
+echo "kick_dacn_mv = $&kick_dacn_mv"
 let e0 = 5.5*per - 100n
 let e1 = 6.5*per - 100n
 meas tran q2 integ i(vddc) from=$&e0 to=$&e1

@@ -42,6 +42,28 @@ rclk clk_s clk 100
 * ---- one ground: VSS is the substrate and the harness's ground
 vvss VSS 0 0
 
+* ---- start-up noise (bench-only). ngspice's transient has no noise, so a simulated bit with
+* no mismatch stays at its metastable point after the ramp, where silicon resolves from noise.
+* At the end of the ramp each bit's q gets one 10 ns current pulse of 1.8 nA (18 aC, about
+* 3 mV on q's 6 fF: three times its kT/C noise), its sign from a fixed seed (Python's
+* random.Random(130), not chosen by result). The check of the wells follows 3 us later.
+ikick0 VSS xtop.xcol.xbit0.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick1 VSS xtop.xcol.xbit1.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick2 VSS xtop.xcol.xbit2.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick3 VSS xtop.xcol.xbit3.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick4 VSS xtop.xcol.xbit4.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
+ikick5 VSS xtop.xcol.xbit5.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick6 VSS xtop.xcol.xbit6.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
+ikick7 VSS xtop.xcol.xbit7.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick8 VSS xtop.xcol.xbit8.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
+ikick9 VSS xtop.xcol.xbit9.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick10 VSS xtop.xcol.xbit10.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
+ikick11 VSS xtop.xcol.xbit11.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
+ikick12 VSS xtop.xcol.xbit12.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick13 VSS xtop.xcol.xbit13.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
+ikick14 VSS xtop.xcol.xbit14.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
+ikick15 VSS xtop.xcol.xbit15.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
+
 * ---- the analog top; VCR tied to VSS
 xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
@@ -72,8 +94,8 @@ foreach b 0 1 2 3 4 5 6 7
     let re = re + 2^$b
   end
 end
-* ---- start-up: 2 cycles after the ramp, before the first write (rst_n low until edge 4)
-let tchk = tramp_c + 1.0 * per_c
+* ---- start-up: just before the first word line rises (edge 6, at 5.5 T)
+let tchk = 5.25 * per_c
 let sf = 0
 let rp = 0
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -53,6 +53,13 @@ class Session:
         printer, status, ended, data, init_data, running = self._callbacks
         if self.lib.ngSpice_Init(printer, status, ended, data, init_data, running, None) != 0:
             raise SimulationError("ngspice shared library failed to start")
+        # The shared library does not read the start-up file that batch ngspice reads from
+        # SPICE_USERINIT_DIR (the kit needs its settings, such as ngbehavior): send its lines.
+        init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+        if init.is_file():
+            for line in init.read_text().split("\n"):
+                if line.strip() and not line.lstrip().startswith("*"):
+                    self.command(line.strip())
         lines = [line.encode() for line in deck_lines] + [None]
         array = (ctypes.c_char_p * len(lines))(*lines)
         if self.lib.ngSpice_Circ(array) != 0:
@@ -89,7 +96,9 @@ class Session:
 
     def run_until(self, stop_time, first=False):
         """Run (or resume) the transient to stop_time, in seconds."""
-        self.command(f"stop when time > {stop_time:.12g}")
+        # a stop condition stays until deleted; 'time = T' puts a breakpoint at T exactly
+        self.command("delete all")
+        self.command(f"stop when time = {stop_time:.12g}")
         self.command("run" if first else "resume")
         time = self.vector("time")
         if time[-1] < stop_time * (1 - 1e-9):

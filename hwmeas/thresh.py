@@ -182,23 +182,27 @@ def main():
             edge = FIRST_EDGE + SPACING * m
             search = searches[k]
             vcr = search.next()
-            # VCR is moved once the last conversion's count is out (edge E+7 of the last), and
-            # settles through the column reset before this conversion's reset ends (edge E+1)
-            session.run_until(edge_time(edge - 2 + 0.25, period), first=first)
+            # VCR moves half a cycle after the last conversion's count is out (edge E-2 of
+            # this one), while RST is still low, and reaches COL through the column reset from
+            # edge E-1 to E+1
+            session.run_until(edge_time(edge - 1.5, period), first=first)
             first = False
             session.command(f"alter vvcr dc={vcr:.9g}")
             # the plates settle in cycle E+1; the first trial fires at the falling edge in E+2
             t_first = edge_time(edge + 2, period) + period / 2
             j = decisive_trial(k)
             t_fire = edge_time(edge + 2 + j, period) + period / 2
+            # count and done are valid from edge E+7 to E+8
             t_done = edge_time(edge + 7, period) + period / 4
-            time = session.run_until(t_done + period / 4)
+            time = session.run_until(t_done + period / 20)
             got = count_at(session, t_done)
             if got not in (k - 1, k):
                 raise SearchError(f"threshold {k}: a conversion at VCR {vcr * 1e3:.3f} mV returned {got}")
             f = figure_at(time, session.vector("v(xtop.xcomp.dp)"), session.vector("v(xtop.xcomp.dn)"),
                           t_fire, t_fire + period / 2)
             search.add(vcr, f, got == k)
+            print(f"# threshold {k}: VCR {vcr * 1e3:+.4f} mV -> count {got}, figure {f * 1e3:+.4f} mV",
+                  file=sys.stderr, flush=True)
             if k in (1, 16) and m % PER_THRESHOLD == 0:
                 col = float(np.interp(t_first - period / 50, time, session.vector("v(xtop.col)")))
                 ref = float(np.interp(t_first - period / 50, time, session.vector("v(vcr)")))

@@ -1,0 +1,77 @@
+# humwell
+
+humwell is a compute-in-memory column macro for SKY130, at transistor level: one column of 16
+body-biased SRAM bits that computes a 16-row binary dot product in the charge domain, and a
+5-bit SAR that converts it to the exact count 0..16. It is meant for the always-on classifier of
+a wearable ECG or keyword-spotting chip. The array runs at 0.45 to 0.55 V (VDDA), the readout
+and logic at 1.62 to 1.98 V (VDD), over 0 to 70 C.
+
+Each bit is a 6T core with two bias inverters: each pull-up PMOS sits in its own n-well, driven
+by the inverted copy of its own output, so the conducting pull-up is forward-biased and the
+other keeps its normal bias (the technique of "New SRAM Design Using Body Bias Technique for Ultra
+Low Power Applications", Moradi, Wisland, Mahmoodi, Berg, Cao, section II). The bias inverter of
+the qb half is also the buffered copy of the stored weight that drives the bit's compute port: a
+row switch onto the bottom plate of one MIM unit (170 fF) whose top plate is the column node.
+
+## Block diagram
+
+```
+ x[15:0] quiet clk rst_n start we addr[3:0] din        count[4:0] done ready
+    |                                                           ^
+ +--v------------------------ hw_sar (SystemVerilog, VDD) ----------------------------+
+ | phases, row gating, WL decode, SAR register, DAC group code, comparator clock gate  |
+ +--+-------------+--------------+----------------+---------------+------------^-------+
+    | WL[15:0]    | X,XB[15:0]   | RST, OFSN       | GN[4:0]        | CLKC, QEN  | DEC
+    v             v              v                 v                v            |
+ hw_wdrv --BL,BLB--> hw_column (16 x hw_bit, +1/2 offset) --COL--> INP          |
+  (WEN, DOUT)                    VCR (top port)              hw_comp -----------+
+                      hw_dac (8,4,2,1,1 units, 1/2 dummy) --DACN--> INN
+```
+
+| block | file | what it is |
+|---|---|---|
+| hw_half | cells/hw_half.spice | half of the bit: pull-up in its own n-well, pull-down, access, bias inverter |
+| hw_bit | cells/hw_bit.spice | two halves cross-coupled, row switch, plate reset, one MIM unit |
+| hw_column | cells/hw_column.spice | 16 bits, the +1/2 count offset (two units in series), the long-L column reset |
+| hw_dac | cells/hw_dac.spice | 16 units in groups 8, 4, 2, 1, 1, active-low drivers, 1/2-unit dummy, DACN reset |
+| hw_comp | cells/hw_comp.spice | PMOS-input StrongARM, current-limited tail, quiet-mode caps, SR latch |
+| hw_wdrv | cells/hw_wdrv.spice | bitline write driver at VDDA |
+| humwell | cells/humwell.spice | the analog top (included by the benches) |
+| hw_sar | rtl/hw_sar.sv | SAR sequencing, write sequencing, clock gating, valid/ready requests |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+    make demo    # the whole column at tt, fast mode, through signoff's bench runner: prints the counts' errors
+    make test    # the project's tests (pytest), then `signoff run signoff/humwell.toml`, whole
+
+`make test` is the test command that CI runs (`.ci/run`, which first installs what the tests
+use). Each leaves its runs in build/.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`). It runs the benches at the locked
+  corners and mismatch samples and holds each figure to the specification. Its last line is the
+  verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
+  stands on the pending list, signoff/pending, which CI prints.
+- ngspice 45 with its XSPICE code models and the shared library (libngspice), Icarus Verilog 13
+  (the logic runs inside ngspice through d_cosim), the SKY130 kit (sky130A) under $PDK_ROOT,
+  Python 3 with numpy, scipy and pytest, GNU make.
+
+## Layout of the project
+
+- cells/: one hand-written SPICE subcircuit a block, sizing reasons beside the devices.
+- rtl/: the SAR logic. benches/sv/: the bench-only users of the logic for the mixed-signal
+  benches; benches/lib/: the d_cosim harness with its kit interface cells.
+- benches/: plain ngspice decks, one a bench (func, snm, write, cnoise, colshare, power), and the
+  command bench thresh (hwmeas/thresh.py).
+- hwmeas/: the measurement code (SNM flip point, noise integration, threshold search), with its
+  tests in tests/ and their inputs in tests/cases/.
+- signoff/: the configuration (humwell.toml), the locked limits (humwell.limits.toml, an equal
+  copy), the project's threshold rows (thresh_rows.toml, made by thresh_rows.py) and the pending
+  list.
+- docs/: design failures (failures.md) and the design review table (review.md); doc/: the second
+  design review (design_review.rst).
