@@ -22,7 +22,9 @@
 * 0.5 mV input: the plan asks >= 5 before the latch) and cin_ff (the input capacitance of INP in
 * this decision-phase operating point, at 10 MHz, INN held: the comparator's share of COL;
 * below about 3 MHz the integrating node's finite conductance adds a Miller term that a
-* decision of 20 to 70 ns never sees).
+* window of 10 to 160 ns never sees).
+* xn.DP and xn.DN are reached by their names inside hw_comp (ngspice joins a top-level node
+* named so to the cell's node): a drawn hw_comp must keep those two labels.
 * The inputs come from bench sources through kit poly resistors (about 100 ohm: their own
 * noise, 1.3 nV/rtHz, is far below the comparator's) onto MIM loads like the column node's.
 

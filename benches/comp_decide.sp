@@ -16,7 +16,8 @@
 * trial, 16, then GN at the code from the next rising edge and CLKC falling half a cycle
 * later (one decision a conversion). The clock is 1 MHz in fast mode and
 * 250 kHz in quiet mode ({quiet}). The differences INP - INN at the three decisions are
-* +0.5 mV, -0.5 mV, +0.5 mV, so DEC must read 1, 0, 1 and flips at the second and third.
+* +dvt, -dvt, +dvt ({dvt} = 0.5 mV unless set), so DEC must read 1, 0, 1 and flips at the
+* second and third.
 * The column node's level after its reset differs from VCR by the reset switch's charge
 * injection, so VCR is set in two passes: the first measures INP - INN just before each
 * decision, the second corrects VCR and decides; the differences reached are printed (uV).
@@ -31,6 +32,9 @@
 * plates here are tied to VSS).
 
 .param code = 8
+* the input difference at the decisions (+dvt, -dvt, +dvt), dvt > 0; --at dvt=1m for another
+.param dvt = 0.5m
+.csparam dvt_c = {dvt}
 .param per = {quiet > 0.5 ? 4u : 1u}
 .param b4 = {floor(code/16)}
 .param b3 = {floor(code/8) - 2*floor(code/16)}
@@ -150,9 +154,10 @@ meas tran a3 find v(COL) at=$&t3
 meas tran n3 find v(DACN) at=$&t3
 * ---- pass 2: move each VCR by the error from its target (+0.5, -0.5, +0.5 mV)
 let g = vguess_c
-let c1 = g + (0.5e-3 - (a1 - n1))
-let c2 = g + (-0.5e-3 - (a2 - n2))
-let c3 = g + (0.5e-3 - (a3 - n3))
+let dt = dvt_c
+let c1 = g + (dt - (a1 - n1))
+let c2 = g + (-dt - (a2 - n2))
+let c3 = g + (dt - (a3 - n3))
 alterparam vcr1 = $&c1
 alterparam vcr2 = $&c2
 alterparam vcr3 = $&c3

@@ -44,25 +44,26 @@ vvss VSS 0 0
 
 * ---- start-up noise (bench-only). ngspice's transient has no noise, so a simulated bit with
 * no mismatch stays at its metastable point after the ramp, where silicon resolves from noise.
-* At the end of the ramp each bit's q gets one 10 ns current pulse of 1.8 nA (18 aC, about
-* 3 mV on q's 6 fF: three times its kT/C noise), its sign from a fixed seed (Python's
-* random.Random(130), not chosen by result). The check of the wells follows 3 us later.
-ikick0 VSS xtop.xcol.xbit0.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick1 VSS xtop.xcol.xbit1.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick2 VSS xtop.xcol.xbit2.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick3 VSS xtop.xcol.xbit3.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick4 VSS xtop.xcol.xbit4.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
-ikick5 VSS xtop.xcol.xbit5.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick6 VSS xtop.xcol.xbit6.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
-ikick7 VSS xtop.xcol.xbit7.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick8 VSS xtop.xcol.xbit8.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
-ikick9 VSS xtop.xcol.xbit9.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick10 VSS xtop.xcol.xbit10.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
-ikick11 VSS xtop.xcol.xbit11.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
-ikick12 VSS xtop.xcol.xbit12.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick13 VSS xtop.xcol.xbit13.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
-ikick14 VSS xtop.xcol.xbit14.q pwl(0 0 {tramp} 0 {tramp + 1n} -1.8e-09 {tramp + 11n} -1.8e-09 {tramp + 12n} 0)
-ikick15 VSS xtop.xcol.xbit15.q pwl(0 0 {tramp} 0 {tramp + 1n} 1.8e-09 {tramp + 11n} 1.8e-09 {tramp + 12n} 0)
+* At the end of the ramp each bit's q gets one 100 ns current pulse of 8.5 nA (0.85 fC, about
+* 10 mV on q's 85 fF, most of it the bias inverter's gates: about one sigma of the cell's own
+* mismatch offset), its sign from a fixed seed (Python's random.Random(130), not chosen by
+* result). The check of the wells follows 3.25 cycles later, before the first word line.
+ikick0 VSS xtop.xcol.xbit0.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick1 VSS xtop.xcol.xbit1.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick2 VSS xtop.xcol.xbit2.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick3 VSS xtop.xcol.xbit3.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick4 VSS xtop.xcol.xbit4.q pwl(0 0 {tramp} 0 {tramp + 1n} 8.5e-09 {tramp + 101n} 8.5e-09 {tramp + 102n} 0)
+ikick5 VSS xtop.xcol.xbit5.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick6 VSS xtop.xcol.xbit6.q pwl(0 0 {tramp} 0 {tramp + 1n} 8.5e-09 {tramp + 101n} 8.5e-09 {tramp + 102n} 0)
+ikick7 VSS xtop.xcol.xbit7.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick8 VSS xtop.xcol.xbit8.q pwl(0 0 {tramp} 0 {tramp + 1n} 8.5e-09 {tramp + 101n} 8.5e-09 {tramp + 102n} 0)
+ikick9 VSS xtop.xcol.xbit9.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick10 VSS xtop.xcol.xbit10.q pwl(0 0 {tramp} 0 {tramp + 1n} 8.5e-09 {tramp + 101n} 8.5e-09 {tramp + 102n} 0)
+ikick11 VSS xtop.xcol.xbit11.q pwl(0 0 {tramp} 0 {tramp + 1n} 8.5e-09 {tramp + 101n} 8.5e-09 {tramp + 102n} 0)
+ikick12 VSS xtop.xcol.xbit12.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick13 VSS xtop.xcol.xbit13.q pwl(0 0 {tramp} 0 {tramp + 1n} 8.5e-09 {tramp + 101n} 8.5e-09 {tramp + 102n} 0)
+ikick14 VSS xtop.xcol.xbit14.q pwl(0 0 {tramp} 0 {tramp + 1n} -8.5e-09 {tramp + 101n} -8.5e-09 {tramp + 102n} 0)
+ikick15 VSS xtop.xcol.xbit15.q pwl(0 0 {tramp} 0 {tramp + 1n} 8.5e-09 {tramp + 101n} 8.5e-09 {tramp + 102n} 0)
 
 * ---- the analog top; VCR tied to VSS
 xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0

@@ -15,14 +15,21 @@
 *
 * Bottom-plate drivers: VDDA inverters, gate on GN. Their PMOS n-well is tied to the GN
 * line itself: while GN is low the conducting pull-up is forward-biased (well at 0 V,
-* source at VDDA: the product's own technique), while GN is high the well is at 1.8 V
+* source at VDDA: the product's own technique), while GN is high the well is at 1.62-1.98 V
 * and the pull-up is off harder. At 0.45 V, 0 C and slow process a 1/0.15 um pull-up
 * carries 2.1 nA with its well at VDDA and 35 nA with it at 0 V (kit models, operating
-* point); with a VDDA well the 8-unit group would need about 800 um of pull-up to settle
-* in half a fast-mode cycle. Cost: forward junction current (about 2 nA per um of
-* pull-up at 0.5 V, 25 C) from VDDA into the GN line while the group is driven high.
-* PMOS sizes are set by the rising edge at ss, 0 C, 0.45 V in half a 1 MHz cycle; NMOS
-* (gate at 1.8 V, strong inversion) pull-downs are small.
+* point); with VDDA wells the 8-unit group would need about 800 um of pull-up. Pull-ups are
+* 1 um fingers (nf = w): a 1 um finger carries about 3x a wide device's current a micrometre.
+* Cost: forward junction current (about 1 nA a finger at 0.5 V, 25 C; 90 nA at ff, 70 C)
+* from VDDA into the GN line while that group is driven.
+* Sizing: in the SAR order a group rises while the next larger one falls, and DACN's drop
+* drags the groups that stay high; the charge each pull-up must deliver within half a
+* cycle sets it, not its own load: about 4Cu x 0.55 V for the 4-unit group (rising while
+* the 8 falls), 8Cu x 0.19 V for the 8 (dragged when 16 -> 8), 2Cu x 0.5 V and Cu x 0.47 V
+* for the 2 and the 1. Sized so that DACN settles within 0.2 mV in half a 1 MHz cycle
+* along the SAR paths 16-8-4-6-7, 16-8-12-10-11 and 16-8-4-2-1 at ss 0 C 0.45 V (worst
+* 0.02 mV) and at slow PMOS 0 C 0.45 V (kit "sf", the plan's rising-edge case: worst
+* 0.06 mV); with 32/32/16/8/8 fingers the slow-PMOS case missed (0.76 mV).
 .subckt hw_dac GN4 GN3 GN2 GN1 GN0 RST DACN VDDA VSS
 * ---- the 16 units: each a separate instance (no m=, each has its own mismatch draw)
 * group of 8 (GN4), bottoms on B8
@@ -54,20 +61,20 @@ cw_b2 B2 VSS 6f
 cw_b1 B1 VSS 3f
 cw_b0 B0 VSS 3f
 * ---- bottom-plate drivers (VDDA inverters; PMOS well on GN, see above)
-* 8 units, 1.4-1.6 pF: 6 um of pull-up a unit, the rising edge at ss 0 C 0.45 V
+* 8 units: forty 1 um fingers (dragged down by 0.19 V when 16 -> 8)
 xp8 B8 GN4 VDDA GN4 sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-* pull-down: gate at 1.62-1.98 V, 0.25 um a unit settles far inside half a cycle
+* pull-down: gate at 1.62-1.98 V, 0.25 um a unit settles in nanoseconds
 xn8 B8 GN4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 4 units
+* 4 units: forty fingers (rises 0.55 V against the 8-unit group's fall)
 xp4 B4 GN3 VDDA GN3 sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 xn4 B4 GN3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 units
+* 2 units: twenty fingers
 xp2 B2 GN2 VDDA GN2 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 xn2 B2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 1 unit
+* 1 unit: ten fingers
 xp1 B1 GN1 VDDA GN1 sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 xn1 B1 GN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fifth unit
+* fifth unit: eight fingers (rises only with all the others, for D = 16)
 xp0 B0 GN0 VDDA GN0 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 xn0 B0 GN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- half-unit dummy, wired like the column's +1/2 offset: two Cu in series, the

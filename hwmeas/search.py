@@ -96,12 +96,16 @@ class Search:
         delta = self.resolution
         tried = [vcr for vcr, _, _ in self.steps]
         near_root = min(abs(root - vcr) for vcr in tried) < delta
+        # Where the figure's zero and the decision's flip differ (the latch's own offset), a
+        # confirming step on the side still missing grows fourfold for each step already taken there.
+        lows = sum(1 for vcr, _, high in self.steps if not high and abs(vcr - root) < 0.05 * self.step)
+        highs = sum(1 for vcr, _, high in self.steps if high and abs(vcr - root) < 0.05 * self.step)
         if not near_root:
             guess = root
         elif low is None or root - low > 2 * delta:
-            guess = root - delta
+            guess = (min(root, high) if high is not None else root) - delta * 4 ** highs
         elif high is None or high - root > 2 * delta:
-            guess = root + delta
+            guess = (max(root, low) if low is not None else root) + delta * 4 ** lows
         else:
             guess = (lo + hi) / 2
         if not lo <= guess <= hi or min(abs(guess - vcr) for vcr in tried) < delta / 4:

@@ -5,13 +5,15 @@ bench: signoff runs it once for each corner and mismatch sample, with the models
 $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. It loads the whole analog top (humwell) with
 the thresh harness (hw_sar and a bench-only user in d_cosim) into one ngspice session:
 
-- all ones are written; then for each threshold k = 1..16, five full conversions with k-1 rows
+- all ones are written; then for each threshold k = 1..16, four full conversions with k-1 rows
   active (the harness's fixed schedule: conversion m is accepted at rising edge 69 + 9 m);
 - before each conversion the column's reset level VCR (a port of humwell, driven here through
   a source resistance) is set by the search of hwmeas.search, within +-1 count of VSS;
 - each conversion gives its count (k-1 or k: the decision at trial D = k) and a continuous
-  figure of that decision: the comparator's integrating-node differential v(DN) - v(DP) at
-  the moment their common mode rises through VX after CLKC falls in trial D = k;
+  figure of that decision: the comparator's latch-output differential v(OH) - v(OL) at the
+  moment their common mode rises through VX after CLKC falls in trial D = k (OH rises for a
+  decision COL > DACN), early in the regeneration, so that it holds the input pair's and the
+  cross-coupled PMOS's offsets;
 - the flip level VCR*_k is the midpoint of the tightest bracket of opposite decisions, and the
   threshold error referred to the column node is e_k = VCR*_k - a/2 (hwmeas.search), where a
   is one count at the column node, measured in this run from the column's voltage after the
@@ -34,13 +36,13 @@ from hwmeas.search import Search, SearchError, summarise, threshold_error
 
 FIRST_EDGE = 69       # rising edge that accepts conversion 0 (the harness's schedule)
 SPACING = 9           # edges between conversions
-PER_THRESHOLD = 5     # conversions a threshold
+PER_THRESHOLD = 4     # conversions a threshold
 THRESHOLDS = range(1, 17)
-FINAL_EDGE = 788      # fin
-VX = 0.3              # V: common mode of DP and DN at which the figure is read
+FINAL_EDGE = 644      # fin
+VX = 0.1              # V: common mode of the latch outputs OH and OL at which the figure is read
 COUNT_BITS = 5
 
-SAVES = ["v(xtop.col)", "v(xtop.dacn)", "v(vcr)", "v(clkc)", "v(xtop.xcomp.dp)", "v(xtop.xcomp.dn)",
+SAVES = ["v(xtop.col)", "v(xtop.dacn)", "v(vcr)", "v(clkc)", "v(xtop.xcomp.oh)", "v(xtop.xcomp.ol)",
          "v(done)"] + [f"v(count{b})" for b in range(COUNT_BITS)]
 
 
@@ -72,16 +74,17 @@ def decisive_trial(k):
     return codes.index(k)
 
 
-def figure_at(time, dp, dn, t_fire, t_end, level=VX):
-    """v(DN) - v(DP) where (v(DP) + v(DN))/2 first rises through level after t_fire, before
-    t_end. Positive means the comparator is deciding COL > DACN."""
+def figure_at(time, high, low, t_fire, t_end, level=VX):
+    """v(high) - v(low) where (v(high) + v(low))/2 first rises through level after t_fire,
+    before t_end. With high = OH and low = OL, positive means the comparator is deciding
+    COL > DACN."""
     window = (time >= t_fire) & (time <= t_end)
     if window.sum() < 3:
         raise SearchError("too few time points in the decision window")
-    t, cm, diff = time[window], (dp[window] + dn[window]) / 2, dn[window] - dp[window]
+    t, cm, diff = time[window], (high[window] + low[window]) / 2, high[window] - low[window]
     above = np.nonzero(cm >= level)[0]
     if not above.size or above[0] == 0:
-        raise SearchError(f"the integrating nodes never rose through {level} V in the window")
+        raise SearchError(f"the latch outputs never rose through {level} V in the window")
     i = above[0]
     share = (level - cm[i - 1]) / (cm[i] - cm[i - 1])
     return float(diff[i - 1] + share * (diff[i] - diff[i - 1]))
@@ -172,9 +175,9 @@ def main():
     session = Session(lines, work / "ngspice.log")
     try:
         nominal_step = vdda * 0.9 / 16   # first guesses only; the error uses the measured step
-        # the figure is the comparator's integrating-node differential: its gain before the
-        # latch is several times one (the plan asks >= 5); secant steps find the true slope
-        searches = {k: Search(nominal_step, slope=5.0) for k in THRESHOLDS}
+        # the figure is the latch outputs' differential early in regeneration: many times the
+        # input (first guess 20); secant steps find the true slope
+        searches = {k: Search(nominal_step, slope=20.0) for k in THRESHOLDS}
         swing = {}
         first = True
         for m in range(len(THRESHOLDS) * PER_THRESHOLD):
@@ -198,7 +201,7 @@ def main():
             got = count_at(session, t_done)
             if got not in (k - 1, k):
                 raise SearchError(f"threshold {k}: a conversion at VCR {vcr * 1e3:.3f} mV returned {got}")
-            f = figure_at(time, session.vector("v(xtop.xcomp.dp)"), session.vector("v(xtop.xcomp.dn)"),
+            f = figure_at(time, session.vector("v(xtop.xcomp.oh)"), session.vector("v(xtop.xcomp.ol)"),
                           t_fire, t_fire + period / 2)
             search.add(vcr, f, got == k)
             print(f"# threshold {k}: VCR {vcr * 1e3:+.4f} mV -> count {got}, figure {f * 1e3:+.4f} mV",

@@ -115,3 +115,17 @@ def test_summary_of_nothing_fails():
         summarise({})
     with pytest.raises(SearchError):
         summarise({1: math.nan})
+
+
+@pytest.mark.parametrize("latch", [+0.0003, -0.0003, +0.00005])
+def test_a_figure_whose_zero_misses_the_flip_still_brackets(latch):
+    # The figure crosses zero `latch` away from where the decision flips (a latch offset the
+    # figure does not see): five steps must still bracket the flip.
+    flip_at = STEP / 2 + 0.002
+
+    def convert(vcr):
+        return 6.0 * (vcr - (flip_at + latch)), vcr > flip_at
+
+    flip, width = run(Search(STEP, slope=6.0), convert, 5)
+    assert abs(flip - flip_at) <= width / 2 + 1e-9
+    assert width < 0.5e-3

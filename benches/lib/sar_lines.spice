@@ -11,23 +11,20 @@
 *
 * Every line leaves the logic through a kit sky130_fd_sc_hd cell at transistor level on VDDL
 * (the plan, section Block diagram): the dac_bridge before it stands for the logic's internal
-* gate that drives the cell's input (100 ps edges, 0 to vdd), the cell drives the line with a
-* real edge and a real output resistance. Sizes by load (the plan, section Blocks):
-*   X, XB      one small NMOS switch gate and its wire a line: buf_2
-*   WL         two access gates: buf_2
-*   RST        three long-L reset gates (about 25 fF with wire): buf_2
-*   GN4        the 8-unit group's VDDA inverter: a 48 um PMOS gate with its n-well on the line,
-*              about 0.15 pF: buf_4
-*   GN3..GN0   4, 2, 1, 1-unit drivers, 24 um of PMOS at most: buf_2
-*   CLKC       the comparator's tail and reset gates: buf_4
-*   OFSN, QEN, WEN, DOUT: an inverter or a few switch gates each: buf_2
-* DEC returns from the comparator through a buf_1 on VDDL (the logic's input pin) into an
-* adc_bridge at vdd/2. clk reaches the logic through an adc_bridge at vdd/2 (the deck drives it
-* through its own source impedance). quiet is the user's static mode pin, from the parameter.
-* Bridge delays are set here (XSPICE's default is 1 ns): adc_bridge 10 ps; d_cosim's output
-* delay (in each harness file's .model) is 100 ps, about a flip-flop's clock to output.
-
-.model hw_line_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
+* gate that drives the cell's input (100 ps edges; it gives the inverted level, since the
+* output cell is an inverter), the cell drives the line with a real edge and a real output
+* resistance. Inverters rather than buffers: the kit's buf_2 has six transistors and
+* inv_1 two, and the interface cells were most of the devices of a whole-column run (func at
+* tt took half the time with inverters). Sizes by load (the plan, section Blocks):
+*   X, XB      one small NMOS switch gate and its wire a line: inv_1
+*   WL         two access gates: inv_1
+*   RST        three long-L reset gates (about 25 fF with wire): inv_1
+*   GN4, GN3   the 8- and 4-unit groups' drivers: 40 um of PMOS gate each with its n-well on
+*              the line, about 41 fF: inv_2
+*   GN2..GN0   20, 10 and 8 um of PMOS at most: inv_1
+*   CLKC       the comparator's tail and reset gates: inv_2
+*   OFSN, QEN, WEN, DOUT: an inverter or a few switch gates each: inv_1
+.model hw_line_bridge dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15
 + t_rise=100e-12 t_fall=100e-12
 .model hw_in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10e-12 fall_delay=10e-12
 
@@ -49,62 +46,62 @@ ahw_lines [ hwd_wl15 hwd_wl14 hwd_wl13 hwd_wl12 hwd_wl11 hwd_wl10 hwd_wl9 hwd_wl
 + hwa_xb7 hwa_xb6 hwa_xb5 hwa_xb4 hwa_xb3 hwa_xb2 hwa_xb1 hwa_xb0 hwa_rst hwa_ofsn hwa_gn4
 + hwa_gn3 hwa_gn2 hwa_gn1 hwa_gn0 hwa_clkc hwa_qen hwa_wen hwa_dout ] hw_line_bridge
 
-xhw_wl15 hwa_wl15 VSS VSS VDDL VDDL wl15 sky130_fd_sc_hd__buf_2
-xhw_wl14 hwa_wl14 VSS VSS VDDL VDDL wl14 sky130_fd_sc_hd__buf_2
-xhw_wl13 hwa_wl13 VSS VSS VDDL VDDL wl13 sky130_fd_sc_hd__buf_2
-xhw_wl12 hwa_wl12 VSS VSS VDDL VDDL wl12 sky130_fd_sc_hd__buf_2
-xhw_wl11 hwa_wl11 VSS VSS VDDL VDDL wl11 sky130_fd_sc_hd__buf_2
-xhw_wl10 hwa_wl10 VSS VSS VDDL VDDL wl10 sky130_fd_sc_hd__buf_2
-xhw_wl9 hwa_wl9 VSS VSS VDDL VDDL wl9 sky130_fd_sc_hd__buf_2
-xhw_wl8 hwa_wl8 VSS VSS VDDL VDDL wl8 sky130_fd_sc_hd__buf_2
-xhw_wl7 hwa_wl7 VSS VSS VDDL VDDL wl7 sky130_fd_sc_hd__buf_2
-xhw_wl6 hwa_wl6 VSS VSS VDDL VDDL wl6 sky130_fd_sc_hd__buf_2
-xhw_wl5 hwa_wl5 VSS VSS VDDL VDDL wl5 sky130_fd_sc_hd__buf_2
-xhw_wl4 hwa_wl4 VSS VSS VDDL VDDL wl4 sky130_fd_sc_hd__buf_2
-xhw_wl3 hwa_wl3 VSS VSS VDDL VDDL wl3 sky130_fd_sc_hd__buf_2
-xhw_wl2 hwa_wl2 VSS VSS VDDL VDDL wl2 sky130_fd_sc_hd__buf_2
-xhw_wl1 hwa_wl1 VSS VSS VDDL VDDL wl1 sky130_fd_sc_hd__buf_2
-xhw_wl0 hwa_wl0 VSS VSS VDDL VDDL wl0 sky130_fd_sc_hd__buf_2
-xhw_x15 hwa_x15 VSS VSS VDDL VDDL x15 sky130_fd_sc_hd__buf_2
-xhw_x14 hwa_x14 VSS VSS VDDL VDDL x14 sky130_fd_sc_hd__buf_2
-xhw_x13 hwa_x13 VSS VSS VDDL VDDL x13 sky130_fd_sc_hd__buf_2
-xhw_x12 hwa_x12 VSS VSS VDDL VDDL x12 sky130_fd_sc_hd__buf_2
-xhw_x11 hwa_x11 VSS VSS VDDL VDDL x11 sky130_fd_sc_hd__buf_2
-xhw_x10 hwa_x10 VSS VSS VDDL VDDL x10 sky130_fd_sc_hd__buf_2
-xhw_x9 hwa_x9 VSS VSS VDDL VDDL x9 sky130_fd_sc_hd__buf_2
-xhw_x8 hwa_x8 VSS VSS VDDL VDDL x8 sky130_fd_sc_hd__buf_2
-xhw_x7 hwa_x7 VSS VSS VDDL VDDL x7 sky130_fd_sc_hd__buf_2
-xhw_x6 hwa_x6 VSS VSS VDDL VDDL x6 sky130_fd_sc_hd__buf_2
-xhw_x5 hwa_x5 VSS VSS VDDL VDDL x5 sky130_fd_sc_hd__buf_2
-xhw_x4 hwa_x4 VSS VSS VDDL VDDL x4 sky130_fd_sc_hd__buf_2
-xhw_x3 hwa_x3 VSS VSS VDDL VDDL x3 sky130_fd_sc_hd__buf_2
-xhw_x2 hwa_x2 VSS VSS VDDL VDDL x2 sky130_fd_sc_hd__buf_2
-xhw_x1 hwa_x1 VSS VSS VDDL VDDL x1 sky130_fd_sc_hd__buf_2
-xhw_x0 hwa_x0 VSS VSS VDDL VDDL x0 sky130_fd_sc_hd__buf_2
-xhw_xb15 hwa_xb15 VSS VSS VDDL VDDL xb15 sky130_fd_sc_hd__buf_2
-xhw_xb14 hwa_xb14 VSS VSS VDDL VDDL xb14 sky130_fd_sc_hd__buf_2
-xhw_xb13 hwa_xb13 VSS VSS VDDL VDDL xb13 sky130_fd_sc_hd__buf_2
-xhw_xb12 hwa_xb12 VSS VSS VDDL VDDL xb12 sky130_fd_sc_hd__buf_2
-xhw_xb11 hwa_xb11 VSS VSS VDDL VDDL xb11 sky130_fd_sc_hd__buf_2
-xhw_xb10 hwa_xb10 VSS VSS VDDL VDDL xb10 sky130_fd_sc_hd__buf_2
-xhw_xb9 hwa_xb9 VSS VSS VDDL VDDL xb9 sky130_fd_sc_hd__buf_2
-xhw_xb8 hwa_xb8 VSS VSS VDDL VDDL xb8 sky130_fd_sc_hd__buf_2
-xhw_xb7 hwa_xb7 VSS VSS VDDL VDDL xb7 sky130_fd_sc_hd__buf_2
-xhw_xb6 hwa_xb6 VSS VSS VDDL VDDL xb6 sky130_fd_sc_hd__buf_2
-xhw_xb5 hwa_xb5 VSS VSS VDDL VDDL xb5 sky130_fd_sc_hd__buf_2
-xhw_xb4 hwa_xb4 VSS VSS VDDL VDDL xb4 sky130_fd_sc_hd__buf_2
-xhw_xb3 hwa_xb3 VSS VSS VDDL VDDL xb3 sky130_fd_sc_hd__buf_2
-xhw_xb2 hwa_xb2 VSS VSS VDDL VDDL xb2 sky130_fd_sc_hd__buf_2
-xhw_xb1 hwa_xb1 VSS VSS VDDL VDDL xb1 sky130_fd_sc_hd__buf_2
-xhw_xb0 hwa_xb0 VSS VSS VDDL VDDL xb0 sky130_fd_sc_hd__buf_2
-xhw_rst hwa_rst VSS VSS VDDL VDDL rst sky130_fd_sc_hd__buf_2
-xhw_ofsn hwa_ofsn VSS VSS VDDL VDDL ofsn sky130_fd_sc_hd__buf_2
-xhw_gn4 hwa_gn4 VSS VSS VDDL VDDL gn4 sky130_fd_sc_hd__buf_4
-xhw_gn3 hwa_gn3 VSS VSS VDDL VDDL gn3 sky130_fd_sc_hd__buf_2
-xhw_gn2 hwa_gn2 VSS VSS VDDL VDDL gn2 sky130_fd_sc_hd__buf_2
-xhw_gn1 hwa_gn1 VSS VSS VDDL VDDL gn1 sky130_fd_sc_hd__buf_2
-xhw_gn0 hwa_gn0 VSS VSS VDDL VDDL gn0 sky130_fd_sc_hd__buf_2
-xhw_clkc hwa_clkc VSS VSS VDDL VDDL clkc sky130_fd_sc_hd__buf_4
-xhw_qen hwa_qen VSS VSS VDDL VDDL qen sky130_fd_sc_hd__buf_2
-xhw_wen hwa_wen VSS VSS VDDL VDDL wen sky130_fd_sc_hd__buf_2
-xhw_dout hwa_dout VSS VSS VDDL VDDL dout sky130_fd_sc_hd__buf_2
+xhw_wl15 hwa_wl15 VSS VSS VDDL VDDL wl15 sky130_fd_sc_hd__inv_1
+xhw_wl14 hwa_wl14 VSS VSS VDDL VDDL wl14 sky130_fd_sc_hd__inv_1
+xhw_wl13 hwa_wl13 VSS VSS VDDL VDDL wl13 sky130_fd_sc_hd__inv_1
+xhw_wl12 hwa_wl12 VSS VSS VDDL VDDL wl12 sky130_fd_sc_hd__inv_1
+xhw_wl11 hwa_wl11 VSS VSS VDDL VDDL wl11 sky130_fd_sc_hd__inv_1
+xhw_wl10 hwa_wl10 VSS VSS VDDL VDDL wl10 sky130_fd_sc_hd__inv_1
+xhw_wl9 hwa_wl9 VSS VSS VDDL VDDL wl9 sky130_fd_sc_hd__inv_1
+xhw_wl8 hwa_wl8 VSS VSS VDDL VDDL wl8 sky130_fd_sc_hd__inv_1
+xhw_wl7 hwa_wl7 VSS VSS VDDL VDDL wl7 sky130_fd_sc_hd__inv_1
+xhw_wl6 hwa_wl6 VSS VSS VDDL VDDL wl6 sky130_fd_sc_hd__inv_1
+xhw_wl5 hwa_wl5 VSS VSS VDDL VDDL wl5 sky130_fd_sc_hd__inv_1
+xhw_wl4 hwa_wl4 VSS VSS VDDL VDDL wl4 sky130_fd_sc_hd__inv_1
+xhw_wl3 hwa_wl3 VSS VSS VDDL VDDL wl3 sky130_fd_sc_hd__inv_1
+xhw_wl2 hwa_wl2 VSS VSS VDDL VDDL wl2 sky130_fd_sc_hd__inv_1
+xhw_wl1 hwa_wl1 VSS VSS VDDL VDDL wl1 sky130_fd_sc_hd__inv_1
+xhw_wl0 hwa_wl0 VSS VSS VDDL VDDL wl0 sky130_fd_sc_hd__inv_1
+xhw_x15 hwa_x15 VSS VSS VDDL VDDL x15 sky130_fd_sc_hd__inv_1
+xhw_x14 hwa_x14 VSS VSS VDDL VDDL x14 sky130_fd_sc_hd__inv_1
+xhw_x13 hwa_x13 VSS VSS VDDL VDDL x13 sky130_fd_sc_hd__inv_1
+xhw_x12 hwa_x12 VSS VSS VDDL VDDL x12 sky130_fd_sc_hd__inv_1
+xhw_x11 hwa_x11 VSS VSS VDDL VDDL x11 sky130_fd_sc_hd__inv_1
+xhw_x10 hwa_x10 VSS VSS VDDL VDDL x10 sky130_fd_sc_hd__inv_1
+xhw_x9 hwa_x9 VSS VSS VDDL VDDL x9 sky130_fd_sc_hd__inv_1
+xhw_x8 hwa_x8 VSS VSS VDDL VDDL x8 sky130_fd_sc_hd__inv_1
+xhw_x7 hwa_x7 VSS VSS VDDL VDDL x7 sky130_fd_sc_hd__inv_1
+xhw_x6 hwa_x6 VSS VSS VDDL VDDL x6 sky130_fd_sc_hd__inv_1
+xhw_x5 hwa_x5 VSS VSS VDDL VDDL x5 sky130_fd_sc_hd__inv_1
+xhw_x4 hwa_x4 VSS VSS VDDL VDDL x4 sky130_fd_sc_hd__inv_1
+xhw_x3 hwa_x3 VSS VSS VDDL VDDL x3 sky130_fd_sc_hd__inv_1
+xhw_x2 hwa_x2 VSS VSS VDDL VDDL x2 sky130_fd_sc_hd__inv_1
+xhw_x1 hwa_x1 VSS VSS VDDL VDDL x1 sky130_fd_sc_hd__inv_1
+xhw_x0 hwa_x0 VSS VSS VDDL VDDL x0 sky130_fd_sc_hd__inv_1
+xhw_xb15 hwa_xb15 VSS VSS VDDL VDDL xb15 sky130_fd_sc_hd__inv_1
+xhw_xb14 hwa_xb14 VSS VSS VDDL VDDL xb14 sky130_fd_sc_hd__inv_1
+xhw_xb13 hwa_xb13 VSS VSS VDDL VDDL xb13 sky130_fd_sc_hd__inv_1
+xhw_xb12 hwa_xb12 VSS VSS VDDL VDDL xb12 sky130_fd_sc_hd__inv_1
+xhw_xb11 hwa_xb11 VSS VSS VDDL VDDL xb11 sky130_fd_sc_hd__inv_1
+xhw_xb10 hwa_xb10 VSS VSS VDDL VDDL xb10 sky130_fd_sc_hd__inv_1
+xhw_xb9 hwa_xb9 VSS VSS VDDL VDDL xb9 sky130_fd_sc_hd__inv_1
+xhw_xb8 hwa_xb8 VSS VSS VDDL VDDL xb8 sky130_fd_sc_hd__inv_1
+xhw_xb7 hwa_xb7 VSS VSS VDDL VDDL xb7 sky130_fd_sc_hd__inv_1
+xhw_xb6 hwa_xb6 VSS VSS VDDL VDDL xb6 sky130_fd_sc_hd__inv_1
+xhw_xb5 hwa_xb5 VSS VSS VDDL VDDL xb5 sky130_fd_sc_hd__inv_1
+xhw_xb4 hwa_xb4 VSS VSS VDDL VDDL xb4 sky130_fd_sc_hd__inv_1
+xhw_xb3 hwa_xb3 VSS VSS VDDL VDDL xb3 sky130_fd_sc_hd__inv_1
+xhw_xb2 hwa_xb2 VSS VSS VDDL VDDL xb2 sky130_fd_sc_hd__inv_1
+xhw_xb1 hwa_xb1 VSS VSS VDDL VDDL xb1 sky130_fd_sc_hd__inv_1
+xhw_xb0 hwa_xb0 VSS VSS VDDL VDDL xb0 sky130_fd_sc_hd__inv_1
+xhw_rst hwa_rst VSS VSS VDDL VDDL rst sky130_fd_sc_hd__inv_1
+xhw_ofsn hwa_ofsn VSS VSS VDDL VDDL ofsn sky130_fd_sc_hd__inv_1
+xhw_gn4 hwa_gn4 VSS VSS VDDL VDDL gn4 sky130_fd_sc_hd__inv_2
+xhw_gn3 hwa_gn3 VSS VSS VDDL VDDL gn3 sky130_fd_sc_hd__inv_2
+xhw_gn2 hwa_gn2 VSS VSS VDDL VDDL gn2 sky130_fd_sc_hd__inv_1
+xhw_gn1 hwa_gn1 VSS VSS VDDL VDDL gn1 sky130_fd_sc_hd__inv_1
+xhw_gn0 hwa_gn0 VSS VSS VDDL VDDL gn0 sky130_fd_sc_hd__inv_1
+xhw_clkc hwa_clkc VSS VSS VDDL VDDL clkc sky130_fd_sc_hd__inv_2
+xhw_qen hwa_qen VSS VSS VDDL VDDL qen sky130_fd_sc_hd__inv_1
+xhw_wen hwa_wen VSS VSS VDDL VDDL wen sky130_fd_sc_hd__inv_1
+xhw_dout hwa_dout VSS VSS VDDL VDDL dout sky130_fd_sc_hd__inv_1

@@ -37,3 +37,38 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
    ngspice's transient has no noise, so nothing resolves the bits within the 1 us between the
    end of the ramp and the check. Silicon resolves them from mismatch and noise. Fix in the
    bench: see the func bench's start-up noise kick and later check.
+
+## The reference DAC and the comparator (hw_dac, hw_comp)
+
+7. **DAC pull-ups with a VDDA well were far too weak at the cold slow corners** (about 800 um of
+   pull-up would have been needed at ss, 0 C). Fix: each group's PMOS well on its own GN line
+   (forward-biased only while the group is driven), in 1 um fingers.
+8. **DAC groups sized by their own load missed the settling budget**: a group must also lift
+   DACN's drop when the next larger group falls; with 32/32/16/8/8 fingers slow PMOS at 0 C
+   missed by 0.76 mV. Fix: sized by charge per SAR transition, 40/40/20/10/8 fingers (worst
+   0.06 mV at slow PMOS, 0 C, in half a 1 MHz cycle).
+9. **A long (L = 2 um) input pair had |Vth| of 1.0-1.2 V**: it ran into triode and channel
+   charge dragged DP to -0.43 V. Fix: L = 0.5 um.
+10. **Cross-coupled PMOS with body on their sources decided against the input even at 20 mV**:
+    gate-to-body coupling raised the wrong latch output. Fix: body at VDD.
+11. **The tail cut left a latch output near 1.06 V feeding CMOS NOR gates (6 uA).** Fix: an SR
+    latch set and reset through NMOS only, RDY precharged in reset.
+12. **Offset 1.32 mV (30 samples)** with a 48 um2 pair and 2 um2 latch PMOS (budget 1.25 mV).
+    Fix: 56 um2 pair, 2.4 um2 latch PMOS: 1.13 mV over 100 samples at tt (a scratch copy without
+    the small wire loads).
+13. **cnoise**: the operating point settled with the tail cut active (fix: node hints for RDY
+    and DONE, and the deck checks the tail current before .noise); 1 GH hold inductors made the
+    transient's step tiny (fix: small in the transient, 1 GH for .noise); the noise plot's name
+    varied between runs (fix: selected by position).
+14. **The first decision test jumped from reset to code 8**, not the SAR order, which the DAC
+    cannot settle at ss. Fix: 16 first, then the code.
+15. **Open: kickback at ss, fast mode.** Each decision kicks both inputs up by 4-10 mV; DACN's
+    driven plates sit behind weak-inversion pull-ups (about 15 kohm at ss, 0 C) and the
+    column's plates behind about 0.94 Mohm, so the two nodes are kicked unequally: +-0.5 mV and
+    +-1 mV decisions at codes 8 and 16 came out wrong at ss in fast mode (+-2 mV right). Listed
+    as `comp-kickback` in signoff/pending.
+16. **Open: the reference's match at ff.** The DAC's forward-biased pull-up wells (on GN, at 0 V
+    while driven) draw drain-junction current through the pull-up itself at 70 C and 0.55 V
+    (4.6 uA for all groups), so the driven bottom plates sit below VDDA: colshare gives
+    C_DACN/C_COL - 1 = +0.48 % at ff (project row dac_match, +-0.15 %), within 0.12 % at the
+    other corners. Listed in signoff/pending.
