@@ -39,13 +39,6 @@ xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 
 * fin rises at rising edge 109 (edge n at (n - 1/2) T)
 .tran {per / 20} {109 * per}
-* the window: rising edges 69 to 109
-.meas tran pa avg par('-i(vvdda) * v(vdda_s)') from={68.5 * per} to={108.5 * per}
-.meas tran pc avg par('-i(vvdd) * v(vdd_s)') from={68.5 * per} to={108.5 * per}
-.meas tran pl avg par('-i(vvddl) * v(vddl_s)') from={68.5 * per} to={108.5 * per}
-.meas tran analog_uw param='(pa + pc) * 1e6'
-.meas tran array_uw param='pa * 1e6'
-.meas tran lines_uw param='pl * 1e6'
 
 .control
 set num_threads=1
@@ -71,6 +64,21 @@ end
 if abs(tw2 - 108.5 * per_c) > 0.1 * per_c
   echo "Error: the power window does not end at the marker"
 end
+* ---- the averages over the window, rising edges 69 to 109
+let w1 = 68.5 * per_c
+let w2 = 108.5 * per_c
+let p_a = -i(vvdda) * v(vdda_s)
+let p_c = -i(vvdd) * v(vdd_s)
+let p_l = -i(vvddl) * v(vddl_s)
+meas tran pa avg p_a from=$&w1 to=$&w2
+meas tran pc avg p_c from=$&w1 to=$&w2
+meas tran pl avg p_l from=$&w1 to=$&w2
+let analog = (pa + pc) * 1e6
+let array = pa * 1e6
+let lines = pl * 1e6
 echo "count_errors = $&ce"
+echo "analog_uw = $&analog"
+echo "array_uw = $&array"
+echo "lines_uw = $&lines"
 .endc
 .end

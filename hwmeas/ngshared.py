@@ -94,15 +94,18 @@ class Session:
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
 
-    def run_until(self, stop_time, first=False):
-        """Run (or resume) the transient to stop_time, in seconds."""
-        # a stop condition stays until deleted; 'time = T' puts a breakpoint at T exactly
+    def run_until(self, stop_time, first=False, overshoot=None):
+        """Run (or resume) the transient to stop_time, in seconds. The stop comes at the first
+        time point past stop_time (a stop condition stays until deleted, so the old one goes
+        first); a run that went further than overshoot past it, or that ended, is an error."""
         self.command("delete all")
-        self.command(f"stop when time = {stop_time:.12g}")
+        self.command(f"stop when time > {stop_time:.12g}")
         self.command("run" if first else "resume")
         time = self.vector("time")
         if time[-1] < stop_time * (1 - 1e-9):
             raise SimulationError(f"the transient stopped at {time[-1]:.6g} s, before {stop_time:.6g} s")
+        if overshoot is not None and time[-1] > stop_time + overshoot:
+            raise SimulationError(f"the transient ran to {time[-1]:.6g} s, past its stop at {stop_time:.6g} s")
         return time
 
     def close(self):

@@ -10,9 +10,9 @@ error referred to the column node is the measured flip level less that ideal:
 A positive e_k means the threshold sits higher than the ideal half-count level.
 
 The search moves VCR only, within +-1 count of VSS, so that COL's reset switch sees the same
-conditions as DACN's (the plan's design review, DR11). Its steps are secant steps on a
-continuous figure f(VCR) that changes sign where the decision flips, with each step's decision
-kept as a bracket: the result is the midpoint of the tightest bracket of opposite decisions.
+conditions as DACN's (the plan's design review, DR11). Its first steps go to the root of a
+continuous figure f(VCR) that changes sign near where the decision flips; then the decisions
+alone close a bracket: the result is the midpoint of the tightest bracket of opposite decisions.
 """
 
 import math
@@ -44,13 +44,14 @@ class Search:
 
     step: float               # one count at the column node, V (the nominal a)
     limit_counts: float = 1.0  # VCR stays within +-limit_counts * step of VSS
-    resolution: float = 20e-6  # V: steps closer than this to one taken are replaced by bisection
     slope: float = 1.0         # the figure's change per volt of VCR, for the first step only
+    confirm: float = 20e-6     # V: the first step past the figure's root, towards the missing decision
+    figure_steps: int = 2      # steps placed by the figure (the ideal level, then its root)
     steps: list = field(default_factory=list)
 
     def __post_init__(self):
-        _finite(self.step, self.limit_counts, self.slope)
-        if self.step <= 0 or self.slope <= 0:
+        _finite(self.step, self.limit_counts, self.slope, self.confirm)
+        if self.step <= 0 or self.slope <= 0 or self.confirm <= 0 or self.figure_steps < 1:
             raise SearchError(f"one count and the slope must be positive, not {self.step}, {self.slope}")
 
     @property
@@ -83,33 +84,26 @@ class Search:
         return secant(x0, f0, x1, f1) if f1 != f0 else x1
 
     def next(self):
-        """The next VCR to try. First the ideal level, then secant steps towards the root of the
-        figure, then one step just below and one just above it (by the resolution) to confirm a
-        tight bracket of opposite decisions. Where a guess leaves the bracket found so far, or
-        repeats a step, the bracket is bisected."""
+        """The next VCR to try. First the ideal level; then steps to the root of the figure (by
+        the slope given, then by secant); then the decisions alone. From the tightest point on
+        the side of the last figure step's decision, a step by `confirm` (four times more for
+        each such step already taken) towards the other decision, until the other decision
+        lies within that distance; then bisection of the bracket. The figure misses the
+        latch's own offset, which the decisions find."""
         if not self.steps:
             return self.first()
+        if len(self.steps) < self.figure_steps:
+            return max(-self.bound, min(self.bound, self.root()))
         low, high = self.bracket()
-        lo = low if low is not None else -self.bound
-        hi = high if high is not None else self.bound
-        root = min(max(self.root(), lo), hi)
-        delta = self.resolution
-        tried = [vcr for vcr, _, _ in self.steps]
-        near_root = min(abs(root - vcr) for vcr in tried) < delta
-        # Where the figure's zero and the decision's flip differ (the latch's own offset), a
-        # confirming step on the side still missing grows fourfold for each step already taken there.
-        lows = sum(1 for vcr, _, high in self.steps if not high and abs(vcr - root) < 0.05 * self.step)
-        highs = sum(1 for vcr, _, high in self.steps if high and abs(vcr - root) < 0.05 * self.step)
-        if not near_root:
-            guess = root
-        elif low is None or root - low > 2 * delta:
-            guess = (min(root, high) if high is not None else root) - delta * 4 ** highs
-        elif high is None or high - root > 2 * delta:
-            guess = (max(root, low) if low is not None else root) + delta * 4 ** lows
+        above = self.steps[self.figure_steps - 1][2]   # the last figure step decided high
+        base = high if above else low
+        other = low if above else high
+        taken = len(self.steps) - self.figure_steps
+        size = self.confirm * 4 ** taken
+        if other is not None and abs(base - other) <= size:
+            guess = (low + high) / 2
         else:
-            guess = (lo + hi) / 2
-        if not lo <= guess <= hi or min(abs(guess - vcr) for vcr in tried) < delta / 4:
-            guess = (lo + hi) / 2
+            guess = base - size if above else base + size
         return max(-self.bound, min(self.bound, guess))
 
     def result(self):

@@ -10,10 +10,10 @@ the thresh harness (hw_sar and a bench-only user in d_cosim) into one ngspice se
 - before each conversion the column's reset level VCR (a port of humwell, driven here through
   a source resistance) is set by the search of hwmeas.search, within +-1 count of VSS;
 - each conversion gives its count (k-1 or k: the decision at trial D = k) and a continuous
-  figure of that decision: the comparator's latch-output differential v(OH) - v(OL) at the
-  moment their common mode rises through VX after CLKC falls in trial D = k (OH rises for a
-  decision COL > DACN), early in the regeneration, so that it holds the input pair's and the
-  cross-coupled PMOS's offsets;
+  figure of that decision: the comparator's integrating-node differential v(DN) - v(DP) at the
+  moment their common mode rises through VX after CLKC falls in trial D = k (DN rises first for
+  a decision COL > DACN). It is linear in the input near the threshold and holds the input
+  pair's offset; the latch's own offset, which it misses, is found by the confirming steps;
 - the flip level VCR*_k is the midpoint of the tightest bracket of opposite decisions, and the
   threshold error referred to the column node is e_k = VCR*_k - a/2 (hwmeas.search), where a
   is one count at the column node, measured in this run from the column's voltage after the
@@ -39,10 +39,10 @@ SPACING = 9           # edges between conversions
 PER_THRESHOLD = 4     # conversions a threshold
 THRESHOLDS = range(1, 17)
 FINAL_EDGE = 644      # fin
-VX = 0.1              # V: common mode of the latch outputs OH and OL at which the figure is read
+VX = 0.3              # V: common mode of DP and DN at which the figure is read (mid-integration)
 COUNT_BITS = 5
 
-SAVES = ["v(xtop.col)", "v(xtop.dacn)", "v(vcr)", "v(clkc)", "v(xtop.xcomp.oh)", "v(xtop.xcomp.ol)",
+SAVES = ["v(xtop.col)", "v(xtop.dacn)", "v(vcr)", "v(clkc)", "v(xtop.xcomp.dn)", "v(xtop.xcomp.dp)",
          "v(done)"] + [f"v(count{b})" for b in range(COUNT_BITS)]
 
 
@@ -76,7 +76,7 @@ def decisive_trial(k):
 
 def figure_at(time, high, low, t_fire, t_end, level=VX):
     """v(high) - v(low) where (v(high) + v(low))/2 first rises through level after t_fire,
-    before t_end. With high = OH and low = OL, positive means the comparator is deciding
+    before t_end. With high = DN and low = DP, positive means the comparator is deciding
     COL > DACN."""
     window = (time >= t_fire) & (time <= t_end)
     if window.sum() < 3:
@@ -84,7 +84,7 @@ def figure_at(time, high, low, t_fire, t_end, level=VX):
     t, cm, diff = time[window], (high[window] + low[window]) / 2, high[window] - low[window]
     above = np.nonzero(cm >= level)[0]
     if not above.size or above[0] == 0:
-        raise SearchError(f"the latch outputs never rose through {level} V in the window")
+        raise SearchError(f"the nodes never rose through {level} V in the window")
     i = above[0]
     share = (level - cm[i - 1]) / (cm[i] - cm[i - 1])
     return float(diff[i - 1] + share * (diff[i] - diff[i - 1]))
@@ -175,9 +175,11 @@ def main():
     session = Session(lines, work / "ngspice.log")
     try:
         nominal_step = vdda * 0.9 / 16   # first guesses only; the error uses the measured step
-        # the figure is the latch outputs' differential early in regeneration: many times the
-        # input (first guess 20); secant steps find the true slope
-        searches = {k: Search(nominal_step, slope=20.0) for k in THRESHOLDS}
+        # the figure is the pair's output differential: about 10 times the input (the pair's
+        # gain before the latch, from the comparator's cnoise bench); secant steps refine it
+        # confirming steps of 0.3 mV, then 1.2 mV: the latch offset that the figure misses is a
+        # few tenths of a millivolt (the comparator's mismatch, the plan's latch budget 0.5 mV)
+        searches = {k: Search(nominal_step, slope=10.0, confirm=0.3e-3) for k in THRESHOLDS}
         swing = {}
         first = True
         for m in range(len(THRESHOLDS) * PER_THRESHOLD):
@@ -188,7 +190,7 @@ def main():
             # VCR moves half a cycle after the last conversion's count is out (edge E-2 of
             # this one), while RST is still low, and reaches COL through the column reset from
             # edge E-1 to E+1
-            session.run_until(edge_time(edge - 1.5, period), first=first)
+            session.run_until(edge_time(edge - 1.5, period), first=first, overshoot=period / 4)
             first = False
             session.command(f"alter vvcr dc={vcr:.9g}")
             # the plates settle in cycle E+1; the first trial fires at the falling edge in E+2
@@ -197,11 +199,11 @@ def main():
             t_fire = edge_time(edge + 2 + j, period) + period / 2
             # count and done are valid from edge E+7 to E+8
             t_done = edge_time(edge + 7, period) + period / 4
-            time = session.run_until(t_done + period / 20)
+            time = session.run_until(t_done + period / 20, overshoot=period / 4)
             got = count_at(session, t_done)
             if got not in (k - 1, k):
                 raise SearchError(f"threshold {k}: a conversion at VCR {vcr * 1e3:.3f} mV returned {got}")
-            f = figure_at(time, session.vector("v(xtop.xcomp.oh)"), session.vector("v(xtop.xcomp.ol)"),
+            f = figure_at(time, session.vector("v(xtop.xcomp.dn)"), session.vector("v(xtop.xcomp.dp)"),
                           t_fire, t_fire + period / 2)
             search.add(vcr, f, got == k)
             print(f"# threshold {k}: VCR {vcr * 1e3:+.4f} mV -> count {got}, figure {f * 1e3:+.4f} mV",

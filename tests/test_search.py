@@ -46,7 +46,7 @@ def test_sign_of_error_follows_the_threshold():
 
 def test_a_gain_unlike_one_still_converges_by_secant():
     # A figure 7 times the input differential: the secant steps correct the first guess.
-    flip, width = run(Search(STEP), comparator(0.003, gain=7.0), 5)
+    flip, width = run(Search(STEP, figure_steps=3), comparator(0.003, gain=7.0), 5)
     assert abs(flip - (STEP / 2 + 0.003)) < 60e-6
 
 
@@ -129,3 +129,17 @@ def test_a_figure_whose_zero_misses_the_flip_still_brackets(latch):
     flip, width = run(Search(STEP, slope=6.0), convert, 5)
     assert abs(flip - flip_at) <= width / 2 + 1e-9
     assert width < 0.5e-3
+
+
+@pytest.mark.parametrize("latch", [+0.0009, -0.0009, +0.0001, -0.0001])
+def test_four_steps_bracket_as_thresh_runs_them(latch):
+    # thresh's settings: four conversions, a figure of gain 10 guessed as 10, confirming steps
+    # of 0.3 mV; a latch offset up to about a millivolt still gives a bracket.
+    flip_at = STEP / 2 + 0.0015
+
+    def convert(vcr):
+        return 10.0 * (vcr - (flip_at + latch)), vcr > flip_at
+
+    flip, width = run(Search(STEP, slope=10.0, confirm=0.3e-3), convert, 4)
+    assert abs(flip - flip_at) <= width / 2 + 1e-9
+    assert width <= 1.2e-3 + 1e-9

@@ -72,3 +72,49 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     (4.6 uA for all groups), so the driven bottom plates sit below VDDA: colshare gives
     C_DACN/C_COL - 1 = +0.48 % at ff (project row dac_match, +-0.15 %), within 0.12 % at the
     other corners. Listed in signoff/pending.
+
+## The whole-column benches (func, power, colshare, thresh)
+
+17. **func took 11 minutes a fast run** (582 us of a 1 MHz clock). Causes: the transient's step
+    argument of 5 ns also capped the internal step, and the 59 interface cells were kit buffers
+    (six transistors each: most of the devices of the run). Fixes: step argument T/20 (edges are
+    breakpoints anyway), and kit inverters (inv_1, inv_2 for GN4, GN3 and CLKC) with the
+    d_cosim bridge giving the inverted level: half the analysis time in a 20 us probe.
+18. **power's measures ran the analysis twice.** With .meas lines outside .control, batch
+    ngspice ran the transient again after the control block, and d_cosim's Icarus top cannot be
+    run twice ("This VVP simulation has already run"), which voided the run. Fix: the measures
+    moved into .control, as in func.
+19. **thresh's stops fired at once after the first one.** `stop when time > T` stays true after
+    T, so every resume stopped again. Fix: delete the old stop and use `stop when time = T`
+    (a breakpoint at T).
+20. **thresh through the shared library failed in the models** ("Vsat at current temperature is
+    not positive"): libngspice does not read the start-up file that batch ngspice reads from
+    SPICE_USERINIT_DIR, and the kit needs its settings (ngbehavior=hsa). Fix: the session sends
+    that file's lines before loading the circuit.
+21. **thresh missed a bracket** (sample 2 of a first try: "every step decided the same way").
+    The figure read from the integrating nodes misses the latch's own offset, so the confirming
+    steps of 20 uV fell on one side. Fix: a confirming step that grows fourfold for each step
+    already taken on that side (tests/test_search.py holds the case of a 0.3 mV latch offset).
+    A figure read from the latch outputs instead was tried and dropped: it is far from linear
+    (regeneration), and four steps left a 0.56 mV bracket.
+22. **thresh cost about 12 minutes a sample** (80 conversions, 788 cycles at 250 kHz, on a loaded
+    machine). Fixes: the inverter interface cells (17) and four conversions a threshold (644
+    cycles). Back-to-back conversions (8 cycles apart) were tried: the bench's user sees done
+    one edge late, so a start is accepted 9 edges apart at the soonest; kept at 9.
+
+## The logic and its harness (hw_sar, benches/sv, benches/lib)
+
+23. **Icarus 13's $countones returned 9 for an all-zero input** on an expression holding a net.
+    Fix: the benches count ones themselves.
+24. **Icarus 13's $isunknown returned 1 on a fully known concatenation of nets wider than 64
+    bits.** Fix: the bench tests unknowns with a reduction XOR compared against x.
+25. **Outputs unknown after reset in the RTL bench.** rst_n initialised to 0 at its declaration
+    gives no falling edge, and the gated clocks do not run in reset. Fix: the benches start
+    rst_n unknown and drive it low in their first statement, and rst_n also clears the clock-gate
+    latches, so no gated clock is unknown in reset.
+26. **A random test reused one pattern**: a static initialiser inside a loop ran once (-Wall
+    warned). Fix: assignment inside the loop.
+27. **The queued-writes test raised we on the edge a start was accepted**: the write correctly
+    won and the conversion saw a changed weight. Fix: the test waits for RST to fall first.
+28. **A race in the tops' bench** between a counter and the display that reads it, two always
+    blocks on one event. Fix: one block.
