@@ -107,14 +107,16 @@ class Search:
         return max(-self.bound, min(self.bound, guess))
 
     def result(self):
-        """The flip level: the midpoint of the tightest bracket. No bracket is an error."""
+        """(flip, width, crossed): the flip level, the width of what is known of it, and whether
+        the decisions crossed. Normally the midpoint and width of the tightest bracket of
+        opposite decisions. Where a high decision lies below a low one (the decisions depend on
+        more than VCR: the circuit's history), the flip is the midpoint of the band between the
+        highest low and the lowest high decision, and the width is that band: crossed is True.
+        No decision of one kind is an error."""
         low, high = self.bracket()
         if low is None or high is None:
             raise SearchError("no bracket: every step decided the same way; the threshold lies beyond +-1 count")
-        if low > high:
-            raise SearchError(f"decisions are not monotonic in VCR: low at {low:.6g} V, high at {high:.6g} V")
-        return (low + high) / 2, high - low
-
+        return (low + high) / 2, abs(high - low), low > high
 
 def threshold_error(flip_vcr, step):
     """e_k = VCR* - a/2, in volts (see the module's text)."""

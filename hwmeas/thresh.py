@@ -21,7 +21,10 @@ the thresh harness (hw_sar and a bench-only user in d_cosim) into one ngspice se
 
 It prints worst_mv (the largest |e_k|: row threshold_error), e1_mv .. e16_mv (each signed error:
 the project's rows thresh_signed_k), mean_mv (the mean of e_k, mostly the comparator's offset;
-DR7), step_mv (a) and width_uv (the widest final bracket). A conversion that returns neither
+DR7), step_mv (a), width_uv (the widest final bracket, or band) and crossed (the number of
+thresholds whose decisions crossed: a high decision below a low one, so the decision depended on
+the conversion's history; the flip is then the middle of the band between them, and width_uv
+holds the band). A conversion that returns neither
 k-1 nor k, a missing vector, a search without a bracket or any ngspice error exits non-zero.
 """
 
@@ -213,11 +216,12 @@ def main():
                 ref = float(np.interp(t_first - period / 50, time, session.vector("v(vcr)")))
                 swing[k - 1] = col - ref
         step = (swing[15] - swing[0]) / 15
-        errors, widths = {}, []
+        errors, widths, crossed = {}, [], 0
         for k, search in searches.items():
-            flip, width = search.result()
+            flip, width, cross = search.result()
             errors[k] = threshold_error(flip, step)
             widths.append(width)
+            crossed += cross
         summary = summarise(errors)
     except (SearchError, SimulationError) as error:
         session.close()
@@ -229,6 +233,7 @@ def main():
     print(f"mean_mv = {summary['mean'] * 1e3:.5f}")
     print(f"worst_k = {summary['worst_k']}")
     print(f"width_uv = {max(widths) * 1e6:.3f}")
+    print(f"crossed = {crossed}")
     print(f"worst_mv = {summary['worst'] * 1e3:.5f}")
 
 

@@ -30,7 +30,8 @@ def run(search, convert, n):
 
 @pytest.mark.parametrize("offset", [0.0031, -0.0047, 0.0, 0.0112])
 def test_finds_a_known_flip_within_resolution(offset):
-    flip, width = run(Search(STEP), comparator(offset), 5)
+    flip, width, crossed = run(Search(STEP), comparator(offset), 5)
+    assert not crossed
     assert abs(flip - (STEP / 2 + offset)) <= width / 2 + 1e-9
     assert width < 100e-6
     assert threshold_error(flip, STEP) == pytest.approx(offset, abs=50e-6)
@@ -38,15 +39,15 @@ def test_finds_a_known_flip_within_resolution(offset):
 
 def test_sign_of_error_follows_the_threshold():
     # A threshold above the ideal half-count level gives a positive error, below it a negative one.
-    up, _ = run(Search(STEP), comparator(+0.002), 5)
-    down, _ = run(Search(STEP), comparator(-0.002), 5)
+    up, _, _ = run(Search(STEP), comparator(+0.002), 5)
+    down, _, _ = run(Search(STEP), comparator(-0.002), 5)
     assert threshold_error(up, STEP) == pytest.approx(+0.002, abs=50e-6)
     assert threshold_error(down, STEP) == pytest.approx(-0.002, abs=50e-6)
 
 
 def test_a_gain_unlike_one_still_converges_by_secant():
     # A figure 7 times the input differential: the secant steps correct the first guess.
-    flip, width = run(Search(STEP, figure_steps=3), comparator(0.003, gain=7.0), 5)
+    flip, width, _ = run(Search(STEP, figure_steps=3), comparator(0.003, gain=7.0), 5)
     assert abs(flip - (STEP / 2 + 0.003)) < 60e-6
 
 
@@ -81,12 +82,18 @@ def test_steps_stay_within_one_count():
         search.result()
 
 
-def test_non_monotonic_decisions_fail():
+@pytest.mark.parametrize("order", [+1, -1])
+def test_crossed_decisions_give_the_band_between_them(order):
+    # A high decision at 10 mV below a low one at 12 mV (history-dependent decisions): the flip
+    # is the band's midpoint, 11 mV, its width 2 mV, and the result says the decisions crossed.
     search = Search(STEP)
-    search.add(0.010, 1.0, True)
-    search.add(0.012, -1.0, False)
-    with pytest.raises(SearchError, match="not monotonic"):
-        search.result()
+    steps = [(0.010, 1.0, True), (0.012, -1.0, False)][::order]
+    for step in steps:
+        search.add(*step)
+    flip, width, crossed = search.result()
+    assert crossed
+    assert flip == pytest.approx(0.011)
+    assert width == pytest.approx(0.002)
 
 
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "1.0"])
@@ -126,7 +133,7 @@ def test_a_figure_whose_zero_misses_the_flip_still_brackets(latch):
     def convert(vcr):
         return 6.0 * (vcr - (flip_at + latch)), vcr > flip_at
 
-    flip, width = run(Search(STEP, slope=6.0), convert, 5)
+    flip, width, _ = run(Search(STEP, slope=6.0), convert, 5)
     assert abs(flip - flip_at) <= width / 2 + 1e-9
     assert width < 0.5e-3
 
@@ -140,6 +147,6 @@ def test_four_steps_bracket_as_thresh_runs_them(latch):
     def convert(vcr):
         return 10.0 * (vcr - (flip_at + latch)), vcr > flip_at
 
-    flip, width = run(Search(STEP, slope=10.0, confirm=0.3e-3), convert, 4)
+    flip, width, _ = run(Search(STEP, slope=10.0, confirm=0.3e-3), convert, 4)
     assert abs(flip - flip_at) <= width / 2 + 1e-9
     assert width <= 1.2e-3 + 1e-9
