@@ -14,7 +14,7 @@ include mk/rtl.mk
 build: rtl
 
 demo: build
-	$(SIGNOFF) sim $(CONFIG) func --corner tt
+	$(SIGNOFF) sim $(CONFIG) func --corner tt --at quiet=0 --at vdda=0.50
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

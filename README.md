@@ -45,11 +45,32 @@ RESULTS_TABLE
 
 ## Commands
 
-    make demo    # the whole column at tt, fast mode, through signoff's bench runner: prints the counts' errors
+    make demo    # the whole column at tt, fast mode (bench func through `signoff sim`): writes all
+                 # ones, converts the 17 counts, writes 0xA5C3 and reads it back; prints the
+                 # count errors, read errors and the other figures of func (about 5 minutes)
     make test    # the project's tests (pytest), then `signoff run signoff/humwell.toml`, whole
 
 `make test` is the test command that CI runs (`.ci/run`, which first installs what the tests
 use). Each leaves its runs in build/.
+
+## Bench times
+
+Wall time of one run on this machine while the whole sign-off run kept all 8 cores busy (file
+times of each run's deck and log, the first full sign-off run), against the plan's budgets:
+
+| bench | one run | the plan's budget | note |
+|---|---|---|---|
+| func, fast mode | 266-304 s | 3 core-minutes | over: listed as `bench-time` in signoff/pending |
+| func, quiet mode | 112-130 s | 2 core-minutes | |
+| thresh, one sample | about 12-14 min | 3 core-minutes | over: listed as `bench-time` |
+| snm, one sample | under 2 s | 10 s | |
+| write | 8-9 s | 2 core-minutes in all | |
+| cnoise | 2-5 s | 2 core-minutes in all | |
+| colshare | 1 s | 2 core-minutes in all | |
+| power | about 1 minute | 3 core-minutes | |
+
+A whole `signoff run` took WHOLE_RUN_TIME on 8 cores (the CI script on a clean clone), over the
+plan's 30-minute aim: thresh's 25 samples and 5 corners are most of it.
 
 ## Tools the project needs
 

@@ -118,3 +118,16 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     won and the conversion saw a changed weight. Fix: the test waits for RST to fall first.
 28. **A race in the tops' bench** between a counter and the display that reads it, two always
     blocks on one event. Fix: one block.
+
+## Open: decisions that depend on the conversion's history
+
+29. **thresh found a high decision below a low one** in most mismatch samples (first full run,
+    25 samples at tt, 70 C, 0.45 V, quiet): at the same threshold, the first conversion after
+    the set of active rows changed decided as if the threshold sat up to about 0.8 mV lower than
+    the later conversions found (for example threshold 15 of sample 1: count 15 at VCR 12.66 mV,
+    count 14 at 13.47 mV, 15 at 13.77 mV, 14 at 13.06 mV). ngspice's transient is noiseless and
+    the seeds are fixed, so this is a memory of the circuit (column, DAC or comparator) from the
+    previous conversion, not noise. Its cause is not found yet. The search first failed on it
+    ("not monotonic"); it now reports the band between the crossed decisions as the threshold's
+    uncertainty (thresh.width_uv) and counts such thresholds (thresh.crossed). Listed as
+    `decision-memory` in signoff/pending.
