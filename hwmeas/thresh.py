@@ -5,7 +5,7 @@ bench: signoff runs it once for each corner and mismatch sample, with the models
 $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. It loads the whole analog top (humwell) with
 the thresh harness (hw_sar and a bench-only user in d_cosim) into one ngspice session:
 
-- all ones are written; then for each threshold k = 1..16, four full conversions with k-1 rows
+- all ones are written; then for each threshold k = 1..16, five full conversions with k-1 rows
   active (the harness's fixed schedule: conversion m is accepted at rising edge 69 + 9 m);
 - before each conversion the column's reset level VCR (a port of humwell, driven here through
   a source resistance) is set by the search of hwmeas.search, within +-1 count of VSS;
@@ -39,9 +39,9 @@ from hwmeas.search import Search, SearchError, summarise, threshold_error
 
 FIRST_EDGE = 69       # rising edge that accepts conversion 0 (the harness's schedule)
 SPACING = 9           # edges between conversions
-PER_THRESHOLD = 4     # conversions a threshold
+PER_THRESHOLD = 5     # conversions a threshold
 THRESHOLDS = range(1, 17)
-FINAL_EDGE = 644      # fin
+FINAL_EDGE = 788      # fin
 VX = 0.3              # V: common mode of DP and DN at which the figure is read (mid-integration)
 COUNT_BITS = 5
 
@@ -180,9 +180,9 @@ def main():
         nominal_step = vdda * 0.9 / 16   # first guesses only; the error uses the measured step
         # the figure is the pair's output differential: about 10 times the input (the pair's
         # gain before the latch, from the comparator's cnoise bench); secant steps refine it
-        # confirming steps of 0.3 mV, then 1.2 mV: the latch offset that the figure misses is a
-        # few tenths of a millivolt (the comparator's mismatch, the plan's latch budget 0.5 mV)
-        searches = {k: Search(nominal_step, slope=10.0, confirm=0.3e-3) for k in THRESHOLDS}
+        # confirming steps of 0.5 mV, then 2 mV: the decision can lie over a millivolt from the
+        # figure's zero (the latch's own offset and the history the decisions show)
+        searches = {k: Search(nominal_step, slope=10.0, confirm=0.5e-3) for k in THRESHOLDS}
         swing = {}
         first = True
         for m in range(len(THRESHOLDS) * PER_THRESHOLD):

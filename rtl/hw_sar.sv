@@ -61,7 +61,9 @@
 // cannot glitch inside a conversion or a write. clkc comes from a latch-based clock gate
 // and cannot pulse outside the trial cycles' second halves. gn may show a sub-nanosecond
 // hazard where several bits of the trial code move at one rising edge; the decision is
-// half a cycle later.
+// half a cycle later. A write accepted at the end of cycle 7 (three state bits move) may
+// show such a hazard on gn and on the xb of the rows that were active, at the edge where
+// rst rises: the plates are at VSS and COL and DACN are being reset then.
 
 `timescale 1ns / 1ps
 

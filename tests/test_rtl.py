@@ -97,9 +97,9 @@ SCHEDULE = {
     "power_pwin_fall_edge": 109,
     "power_fin_edge": 109,          # 109 cycles, 109 us at 1 MHz
     "thresh_first_accept_edge": 69,  # conversion m accepted at 69 + 9 m, its cycle 7 at 76 + 9 m
-    "thresh_conv63_accept_edge": 636,
-    "thresh_conv63_done_edge": 643,
-    "thresh_fin_edge": 644,         # 644 cycles, 2576 us at 250 kHz
+    "thresh_conv79_accept_edge": 780,
+    "thresh_conv79_done_edge": 787,
+    "thresh_fin_edge": 788,         # 788 cycles, 3152 us at 250 kHz
     "func_fast_count_err": 0,
     "func_fast_read_err": 0,
     "func_quiet_count_err": 0,
@@ -108,7 +108,7 @@ SCHEDULE = {
     "func_fast_conversions": 50,
     "func_quiet_conversions": 17,
     "power_conversions": 4,
-    "thresh_conversions": 64,
+    "thresh_conversions": 80,
     "failures": 0,
 }
 

@@ -150,3 +150,18 @@ def test_four_steps_bracket_as_thresh_runs_them(latch):
     flip, width, _ = run(Search(STEP, slope=10.0, confirm=0.3e-3), convert, 4)
     assert abs(flip - flip_at) <= width / 2 + 1e-9
     assert width <= 1.2e-3 + 1e-9
+
+
+@pytest.mark.parametrize("latch", [+0.0013, -0.0013, +0.0024, -0.0024])
+def test_five_steps_bracket_a_decision_far_from_the_figure(latch):
+    # thresh's settings: five conversions, confirming steps of 0.5 mV then 2 mV; the decision
+    # lying 1.3 or 2.4 mV from the figure's zero (seen in the first sign-off run) still brackets.
+    flip_at = STEP / 2 + 0.0015
+
+    def convert(vcr):
+        return 10.0 * (vcr - (flip_at + latch)), vcr > flip_at
+
+    flip, width, crossed = run(Search(STEP, slope=10.0, confirm=0.5e-3), convert, 5)
+    assert not crossed
+    assert abs(flip - flip_at) <= width / 2 + 1e-9
+    assert width <= 1.0e-3 + 1e-9

@@ -5,12 +5,12 @@
 * The bench's outputs, 0 or 1 V: count4..count0 and done (the count is valid while done is
 * high), conv (high from each accepting edge to the edge after cycle 7), fin.
 * Schedule, with the clock low over its first half period (rising edge n at (n - 1/2) T):
-* all ones written from edge 5; conversion m = 0..63 (threshold k = m div 4 + 1, k - 1 rows
+* all ones written from edge 5; conversion m = 0..79 (threshold k = m div 5 + 1, k - 1 rows
 * active) is accepted at edge E = 69 + 9 m: rst falls at E + 1, trials in cycles E + 2 ..
 * E + 6, done and the count from edge E + 7 to E + 8; rst is high again from edge E + 8 to
 * E + 10, the next conversion's E' + 1. Move VCR after edge E + 7 (the last decision was at
-* the falling edge in cycle E + 6) and have it settled before edge E + 10. fin at edge 644:
-* stop at 644 T (2576 us at 250 kHz).
+* the falling edge in cycle E + 6) and have it settled before edge E + 10. fin at edge 788:
+* stop at 788 T (3152 us at 250 kHz).
 
 .include sar_lines.spice
 

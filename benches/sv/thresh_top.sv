@@ -3,13 +3,13 @@
 // One input vector [clk quiet dec], one output vector: the IP's lines (as func_top), then
 // count[4:0], done, conv, fin.
 // Sequence (the plan, section Benches, thresh): rst_n low over the first RESET_CYCLES rising
-// edges; all ones written; then for k = 1..16, S = 4 conversions with k - 1 rows active
+// edges; all ones written; then for k = 1..16, S = 5 conversions with k - 1 rows active
 // (x = 2^(k-1) - 1), one start accepted every 9 rising edges, so that the deck's controller
 // can move the column's reset level VCR between conversions. The count and done of each
 // conversion leave on the bench's outputs (valid while done is high, in the conversion's
 // cycle 7); conv is high from each accepting edge to the edge after cycle 7. The counts are
 // not judged here: VCR moves them on purpose. fin rises at the edge after the last cycle 7.
-// Conversion m (0..63) is accepted at edge FIRST + 9 m: see the schedule in the harness's
+// Conversion m (0..79) is accepted at edge FIRST + 9 m: see the schedule in the harness's
 // notes.
 
 `timescale 1ns / 1ps
@@ -35,7 +35,7 @@ module thresh_top (
 );
     parameter int RESET_CYCLES = 4;
     parameter int PERIOD = 9;                   // rising edges from one start to the next
-    parameter int S = 4;                        // conversions a threshold
+    parameter int S = 5;                        // conversions a threshold
 
     logic ready;
     sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofsn, .gn, .clkc, .qen, .wen, .dout,

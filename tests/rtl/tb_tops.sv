@@ -97,12 +97,12 @@ module tb_tops;
     always @(posedge t_conv) begin
         if (m == 0) first_accept = eq;
         else if (eq != first_accept + 9 * m) fail($sformatf("thresh conversion %0d accepted at edge %0d", m, eq));
-        if (m < 2 || m == 63) $display("thresh_conv%0d_accept_edge = %0d", m, eq);
+        if (m < 2 || m == 79) $display("thresh_conv%0d_accept_edge = %0d", m, eq);
     end
     always @(posedge t_done) begin
         if (eq != first_accept + 9 * m + 7) fail($sformatf("thresh conversion %0d: done at edge %0d", m, eq));
-        if (t_count != m / 4) fail($sformatf("thresh conversion %0d: count %0d, expected %0d", m, t_count, m / 4));
-        if (m < 2 || m == 63) $display("thresh_conv%0d_done_edge = %0d", m, eq);
+        if (t_count != m / 5) fail($sformatf("thresh conversion %0d: count %0d, expected %0d", m, t_count, m / 5));
+        if (m < 2 || m == 79) $display("thresh_conv%0d_done_edge = %0d", m, eq);
         m++;
     end
 
@@ -120,7 +120,7 @@ module tb_tops;
         $display("thresh_conversions = %0d", m);
         $display("thresh_first_accept_edge = %0d", first_accept);
         if (f0_ce || f0_re || f1_ce || f1_re || p_ce) fail("a top counted errors against the ideal stand-in");
-        if (conv_f0 != 17 + 33 || conv_f1 != 17 || conv_p != 4 || m != 64) fail("conversion counts");
+        if (conv_f0 != 17 + 33 || conv_f1 != 17 || conv_p != 4 || m != 80) fail("conversion counts");
         $display("failures = %0d", failures);
         if (failures) $fatal(1, "tops bench failed");
         $finish;

@@ -131,3 +131,9 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     ("not monotonic"); it now reports the band between the crossed decisions as the threshold's
     uncertainty (thresh.width_uv) and counts such thresholds (thresh.crossed). Listed as
     `decision-memory` in signoff/pending.
+30. **thresh found no bracket in 12 of 25 samples** (the CI script's first whole run): at one
+    threshold of each such sample all four conversions decided alike, the decision lying over
+    1 mV from the figure's zero (threshold 9 of sample 2 decided low at 0.9 mV above it,
+    threshold 6 of sample 10 high at 1.2 mV below it), beyond the 0.3 mV and 1.2 mV confirming
+    steps. Fix: five conversions a threshold (the harness's schedule back to 80 conversions) and
+    confirming steps of 0.5 mV, then 2 mV, then bisection.
