@@ -41,7 +41,58 @@ row switch onto the bottom plate of one MIM unit (170 fF) whose top plate is the
 
 ## Results
 
-RESULTS_TABLE
+Figures on the schematic (no layout is drawn yet), with estimated wire loads and junction areas,
+from signoff's specification table of the run named below. Rows that are not met, and parts not
+built yet, stand in signoff/pending with their reasons. Stretch rows gate nothing.
+
+<!-- results: made by docs/readme_results.py from a sign-off run's table; do not edit by hand -->
+
+Test of the script only.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole column at typical: bits read back wrong plus counts converted wrong | at most 0 | 0 |  | tt quiet=0 | 0 | 0 | met on the schematic |
+| Whole column at every corner: bits read back wrong plus counts converted wrong | at most 0 | 1 |  | ss quiet=0 | 0 | 1 | missed on the schematic |
+| Count errors over all 17 counts, both modes, every corner, extracted column | at most 0 | 1 |  | ss quiet=0 | 0 | 1 | missed on the schematic |
+| Bits whose wells disagree with their stored value after the array supply ramps up | at most 0 | 16 |  | tt quiet=0 | 16 | 16 | missed on the schematic |
+| Column unit capacitance as a share of the column node's total | at least 85 | 92.614 | % | ff | 92.614 | 93.684 | met on the schematic |
+| Hold SNM of the bit, mean minus 3 sigma, at 0.45 V, schematic | at least 60 | 142.69 | mV | fnsp vdda=0.45, 3sigma of 30 samples | 142.69 | 223.61 | met on the schematic |
+| Both data values written at 0.45 V and 0 C, extracted column | at most 2 | 0.60507 | us | ss temp=0 vdda=0.45 | 0.45284 | 0.60507 | met on the schematic |
+| Comparator input-referred noise, quiet mode, rms (estimate from .noise) | at most 0.4 | 0.0964 | mV | ff quiet=1 | 0.0569 | 0.0964 | met on the schematic |
+| Comparator input-referred noise, fast mode, rms (estimate from .noise) | at most 0.8 | 0.1534 | mV | ff quiet=0 | 0.0986 | 0.1534 | met on the schematic |
+| Worst decision threshold error from the ideal half-count level, at the column node, no trim, 3 sigma, through a quiet conversion at 70 C | at most 6 |  | mV |  |  |  | not measured |
+| Analog blocks' power on transistors, fast mode, 100 kS/s | at most 1 | 0.27321 | uW | tt quiet=0 | 0.27321 | 0.27321 | met on the schematic |
+| Routed logic's power, fast mode, 100 kS/s | at most 1 |  | uW |  |  |  | not measured |
+| Model code thresholds against the transistors' at every corner, both modes | at most 3 |  | mV |  |  |  | not measured |
+| Self-checking SAR bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Count errors in quiet mode at a 0.40 V array supply | at most 0 | 0 |  | tt quiet=1 vdda=0.4 | 0 | 0 | met on the schematic (stretch) |
+| Hold SNM above a plain 6T cell of equal device sizes, at 0.45 V | at least 15 | 16.81 | mV | ff vdda=0.45 | 16.81 | 74.64 | met on the schematic (stretch) |
+| Signed error of threshold 1 (between counts 0 and 1) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 2 (between counts 1 and 2) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 3 (between counts 2 and 3) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 4 (between counts 3 and 4) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 5 (between counts 4 and 5) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 6 (between counts 5 and 6) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 7 (between counts 6 and 7) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 8 (between counts 7 and 8) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 9 (between counts 8 and 9) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 10 (between counts 9 and 10) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 11 (between counts 10 and 11) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 12 (between counts 11 and 12) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 13 (between counts 12 and 13) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 14 (between counts 13 and 14) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 15 (between counts 14 and 15) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| Signed error of threshold 16 (between counts 15 and 16) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 |  | mV |  |  |  | not measured |
+| C_DACN / C_COL - 1, the reference's gain error against the column (the plan, section Budgets) | at least -0.15, at most 0.15 | 0.38376 | % | ff | -0.1432 | 0.38376 | missed on the schematic |
+| Both data values written at 0.45 V at each corner's own temperature (the locked row: ss and snfp at 0 C) | at most 2 | 0.60507 | us | ss vdda=0.45 | 0.026914 | 0.60507 | met on the schematic (stretch) |
+| Worst threshold error of the nominal circuit (no mismatch) at each corner, quiet mode | at most 6 | 4.8488 | mV | ss quiet=1 | 0.65786 | 4.8488 | met on the schematic (stretch) |
+| Analog blocks' power at each corner, fast mode, 100 kS/s (the locked row: typical only) | at most 1 | 2.791 | uW | ff quiet=0 | 0.20816 | 2.791 | missed on the schematic (stretch) |
+
+<!-- end of results -->
 
 ## Commands
 
@@ -62,7 +113,7 @@ times of each run's deck and log, the first full sign-off run), against the plan
 |---|---|---|---|
 | func, fast mode | 266-304 s | 3 core-minutes | over: listed as `bench-time` in signoff/pending |
 | func, quiet mode | 112-130 s | 2 core-minutes | |
-| thresh, one sample | about 12-14 min | 3 core-minutes | over: listed as `bench-time` |
+| thresh, one sample | about 16 min (80 conversions) | 3 core-minutes | over: listed as `bench-time` |
 | snm, one sample | under 2 s | 10 s | |
 | write | 8-9 s | 2 core-minutes in all | |
 | cnoise | 2-5 s | 2 core-minutes in all | |

@@ -137,3 +137,11 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     threshold 6 of sample 10 high at 1.2 mV below it), beyond the 0.3 mV and 1.2 mV confirming
     steps. Fix: five conversions a threshold (the harness's schedule back to 80 conversions) and
     confirming steps of 0.5 mV, then 2 mV, then bisection.
+31. **Open: thresh's brackets are up to 8 mV wide in some samples** (the CI script's second whole
+    run: samples 7, 15 and others print worst_mv of 6-7 mV with width_uv of 8000). At one
+    threshold the decision lay more than 2.5 mV from the figure's zero, so the confirming steps
+    (0.5 mV, 2 mV, then 8 mV) closed the bracket only at 8 mV and the midpoint carries up to 4 mV
+    of the search's own uncertainty. The threshold error of those samples is not known to better
+    than that: threshold_error stands in signoff/pending as a measurement not yet good enough,
+    together with the decisions' history (failure 29). Next: a figure that holds the latch (the
+    decision itself at several small input steps), or more conversions a threshold.
