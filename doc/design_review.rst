@@ -34,4 +34,6 @@ threshold error to 6 mV. A signed error of zero mean and 2.2 mV sigma misses the
 What the project does: the locked row stays as it is. thresh also prints each threshold's signed
 error (thresh.e1_mv to thresh.e16_mv), and the project's configuration adds one row for each
 threshold that holds both mean + 3 sigma and mean - 3 sigma of the signed error within +-6 mV
-(rows thresh_signed_1 to thresh_signed_16).
+(rows thresh_signed_1 to thresh_signed_16). In the CI script's run on commit 873f86e, 14 of them
+were met and thresholds 5 and 9 were missed (+6.3 and +7.1 mV), widened by the threshold search's
+own uncertainty in a few samples; both stand in the pending list with that reason.
