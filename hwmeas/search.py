@@ -52,7 +52,8 @@ class Search:
     def __post_init__(self):
         _finite(self.step, self.limit_counts, self.slope, self.confirm)
         if self.step <= 0 or self.slope <= 0 or self.confirm <= 0 or self.figure_steps < 1:
-            raise SearchError(f"one count and the slope must be positive, not {self.step}, {self.slope}")
+            raise SearchError(f"one count, the slope and the confirming step must be positive and at least one "
+                              f"step placed by the figure: {self.step}, {self.slope}, {self.confirm}, {self.figure_steps}")
 
     @property
     def bound(self):
@@ -75,8 +76,8 @@ class Search:
         return (max(low) if low else None, min(high) if high else None)
 
     def root(self):
-        """Where the figure crosses zero, from the latest two steps by secant (from one step, the
-        figure is taken to move one-for-one with VCR, as the column node's differential does)."""
+        """Where the figure crosses zero, from the latest two steps by secant (from one step, by
+        the slope given)."""
         if len(self.steps) == 1:
             vcr, f, _ = self.steps[0]
             return vcr - f / self.slope
@@ -117,6 +118,7 @@ class Search:
         if low is None or high is None:
             raise SearchError("no bracket: every step decided the same way; the threshold lies beyond +-1 count")
         return (low + high) / 2, abs(high - low), low > high
+
 
 def threshold_error(flip_vcr, step):
     """e_k = VCR* - a/2, in volts (see the module's text)."""

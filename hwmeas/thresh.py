@@ -84,7 +84,7 @@ def figure_at(time, high, low, t_fire, t_end, level=VX):
     window = (time >= t_fire) & (time <= t_end)
     if window.sum() < 3:
         raise SearchError("too few time points in the decision window")
-    t, cm, diff = time[window], (high[window] + low[window]) / 2, high[window] - low[window]
+    cm, diff = (high[window] + low[window]) / 2, high[window] - low[window]
     above = np.nonzero(cm >= level)[0]
     if not above.size or above[0] == 0:
         raise SearchError(f"the nodes never rose through {level} V in the window")
@@ -179,7 +179,8 @@ def main():
     try:
         nominal_step = vdda * 0.9 / 16   # first guesses only; the error uses the measured step
         # the figure is the pair's output differential: about 10 times the input (the pair's
-        # gain before the latch, from the comparator's cnoise bench); secant steps refine it
+        # gain before the latch, from the comparator's cnoise bench), used for the step after
+        # the ideal level; the decisions do the rest
         # confirming steps of 0.5 mV, then 2 mV: the decision can lie over a millivolt from the
         # figure's zero (the latch's own offset and the history the decisions show)
         searches = {k: Search(nominal_step, slope=10.0, confirm=0.5e-3) for k in THRESHOLDS}
@@ -224,9 +225,9 @@ def main():
             crossed += cross
         summary = summarise(errors)
     except (SearchError, SimulationError) as error:
-        session.close()
         sys.exit(f"thresh: {error}; see {work / 'ngspice.log'}")
-    session.close()
+    finally:
+        session.close()
     print(f"step_mv = {step * 1e3:.5f}")
     for k in THRESHOLDS:
         print(f"e{k}_mv = {errors[k] * 1e3:.5f}")
