@@ -21,17 +21,4 @@ xrst plate XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * w = l = 9.07 um gives 9.22 um square = 85.0 um2 = 170 fF nominal (148 fF at the
 * low-cap corner, 193 fF at the high); c0 (top plate) on COL, c1 (bottom) on the plate
 xcu COL plate sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07
-* estimated wire load: storage nodes, local metal 1 between the halves
-cw_q q VSS 1f
-cw_qb qb VSS 1f
-* estimated wire load: each pull-up's own n-well to substrate (about 1.4 x 1.9 um with its
-* tap; the kit's n-well junction, 0.09 fF/um2 and 0.58 fF/um of edge: 4 fF) and its strap
-cw_b1 b1 VSS 5f
-* b2 also runs to the row switch
-cw_b2 b2 VSS 6f
-* estimated wire load: the MIM bottom plate to substrate (metal 3, about 9.5 um square:
-* the kit's 12.37 aF/um2 and 40.99 aF/um of edge, 2.7 fF), taken as 3 fF
-cw_pbot plate VSS 3f
-* estimated wire load: the plate's strap to the two switches
-cw_plate plate VSS 0.5f
 .ends hw_bit

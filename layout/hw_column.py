@@ -153,7 +153,7 @@ class Drawing:
             xc = start + k * 0.34
             self.box(cell, "licon", xc, yc - 0.085, xc + 0.17, yc + 0.085)
         self.box(cell, "li", x0, yc - 0.085, x1, yc + 0.085)
-        for k in range(int((x1 - x0 - 0.5) // 0.48) + 1):
+        for k in range(int((x1 - x0 - 0.6) // 0.48) + 1):
             xc = x0 + 0.335 + k * 0.48
             self.box(cell, "mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
         self.box(cell, "met1", x0, yc - 0.17, x1, yc + 0.17)
