@@ -50,68 +50,4 @@ xofn OFSB OFSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * ---- column reset: COL to VCR while RST is high; long L for low leakage and injection
 * (the DAC copies this device for DACN)
 xncr COL RST VCR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- estimated wire loads
-* estimated wire load: COL's wiring, 20 fF (the DAC copies this value for DACN exactly)
-cw_col COL VSS 20f
-* estimated wire load: the half unit's COL-side bottom plate to substrate, 3 fF (the same
-* value as a bit's plate; the DAC copies it)
-cw_hbot COL VSS 3f
-* estimated wire load: the driven bottom plate of the half unit, 3 fF, and its strap
-cw_ofsb OFSB VSS 3.5f
-* estimated wire load: bitlines, metal 2 along 18 unit pitches (about 10 um each), 25 fF
-cw_bl BL VSS 25f
-cw_blb BLB VSS 25f
-* estimated wire load: each row's gate lines across its bit (about 10 um) and to the
-* column's edge, 3 fF each
-cw_wl15 WL15 VSS 3f
-cw_wl14 WL14 VSS 3f
-cw_wl13 WL13 VSS 3f
-cw_wl12 WL12 VSS 3f
-cw_wl11 WL11 VSS 3f
-cw_wl10 WL10 VSS 3f
-cw_wl9 WL9 VSS 3f
-cw_wl8 WL8 VSS 3f
-cw_wl7 WL7 VSS 3f
-cw_wl6 WL6 VSS 3f
-cw_wl5 WL5 VSS 3f
-cw_wl4 WL4 VSS 3f
-cw_wl3 WL3 VSS 3f
-cw_wl2 WL2 VSS 3f
-cw_wl1 WL1 VSS 3f
-cw_wl0 WL0 VSS 3f
-cw_x15 X15 VSS 3f
-cw_x14 X14 VSS 3f
-cw_x13 X13 VSS 3f
-cw_x12 X12 VSS 3f
-cw_x11 X11 VSS 3f
-cw_x10 X10 VSS 3f
-cw_x9 X9 VSS 3f
-cw_x8 X8 VSS 3f
-cw_x7 X7 VSS 3f
-cw_x6 X6 VSS 3f
-cw_x5 X5 VSS 3f
-cw_x4 X4 VSS 3f
-cw_x3 X3 VSS 3f
-cw_x2 X2 VSS 3f
-cw_x1 X1 VSS 3f
-cw_x0 X0 VSS 3f
-cw_xb15 XB15 VSS 3f
-cw_xb14 XB14 VSS 3f
-cw_xb13 XB13 VSS 3f
-cw_xb12 XB12 VSS 3f
-cw_xb11 XB11 VSS 3f
-cw_xb10 XB10 VSS 3f
-cw_xb9 XB9 VSS 3f
-cw_xb8 XB8 VSS 3f
-cw_xb7 XB7 VSS 3f
-cw_xb6 XB6 VSS 3f
-cw_xb5 XB5 VSS 3f
-cw_xb4 XB4 VSS 3f
-cw_xb3 XB3 VSS 3f
-cw_xb2 XB2 VSS 3f
-cw_xb1 XB1 VSS 3f
-cw_xb0 XB0 VSS 3f
-* estimated wire load: RST and OFSN along the offset pair to the column reset
-cw_rst RST VSS 5f
-cw_ofsn OFSN VSS 3f
 .ends hw_column

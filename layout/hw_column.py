@@ -147,7 +147,7 @@ class Drawing:
     def tap_strip(self, cell, kind, x0, x1, yc):
         """A horizontal tap strip with its local interconnect and metal 1 rail."""
         self.box(cell, kind, x0, yc - 0.205, x1, yc + 0.205)
-        count = int((x1 - x0 - 0.4) // 0.34) + 1
+        count = int((x1 - x0 - 0.45) // 0.34) + 1
         start = x0 + 0.2
         for k in range(count):
             xc = start + k * 0.34
