@@ -351,6 +351,8 @@ def draw_half(drawing):
 CAP_X = 1.2
 CAP_Y = (PITCH - UNIT) / 2
 TAB_Y = PLAN["plate_y"]
+STRIP = 0.4  # COL and MID spines
+SPINE = CAP_X + UNIT + 0.14 + 1.8
 
 
 def draw_unit(drawing, cell, y, flip=False, tab_via2=True, tab_via3=False):
@@ -361,14 +363,12 @@ def draw_unit(drawing, cell, y, flip=False, tab_via2=True, tab_via3=False):
     drawing.box(cell, "capm", x0, y0, x1, y1)
     drawing.box(cell, "met3", x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)
     drawing.box(cell, "met3", 0.55, tab - 0.25, x0, tab + 0.25)
-    drawing.box(cell, "met4", x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
-    count = int((UNIT - 0.8) // 0.8) + 1
-    start = x0 + (UNIT - (count - 1) * 0.8 - 0.2) / 2
-    for i in range(count):
-        for j in range(count):
-            xa = start + i * 0.8
-            ya = y0 + (UNIT - (count - 1) * 0.8 - 0.2) / 2 + j * 0.8
-            drawing.box(cell, "via3", xa, ya, xa + 0.2, ya + 0.2)
+    # Contact the top plate at its right edge only and run COL beside the units: Magic counts
+    # metal 4 over the capm as coupling to the bottom plate (about 1.5 fF for a strip across
+    # the unit), on top of the device.
+    middle = y + PITCH / 2
+    drawing.box(cell, "met4", x1 - 0.405, middle - 0.165, SPINE + STRIP / 2, middle + 0.165)
+    drawing.box(cell, "via3", x1 - 0.34, middle - 0.1, x1 - 0.14, middle + 0.1)
     if tab_via2:
         drawing.via2(cell, 0.8, tab)
     if tab_via3:
@@ -429,7 +429,7 @@ def label_bit(drawing, cell):
     drawing.label(cell, "met1", "WL", 0.1, p["wl_y"])
     drawing.label(cell, "met1", "X", 0.1, p["x_y"])
     drawing.label(cell, "met1", "XB", 0.1, p["xb_y"])
-    drawing.label(cell, "met4", "COL", CAP_X + UNIT / 2, PITCH / 2)
+    drawing.label(cell, "met4", "COL", SPINE, PITCH / 2)
     drawing.label(cell, "met1", "VDDA", 0.1, PITCH)
     drawing.label(cell, "met1", "VSS", 0.1, 0.0)
 
@@ -439,7 +439,6 @@ def draw_column(drawing, bit):
     cell = drawing.cell("hw_column")
     p = PLAN
     box = lambda layer, *c: drawing.box(cell, layer, *c)
-    spine = CAP_X + UNIT / 2
     vss_x, vdda_x = -1.0, WIDTH + 1.0
     top = ROWS * PITCH
 
@@ -461,36 +460,36 @@ def draw_column(drawing, bit):
         box("met1", WIDTH, row * PITCH - 0.17, vdda_x + 0.2, row * PITCH + 0.17)
         drawing.via(cell, vdda_x, row * PITCH)
 
-    # COL spine over the bits' units
-    for row in range(ROWS - 1):
-        y = (row + 1) * PITCH
-        box("met4", spine - 0.5, y - CAP_Y - 0.4, spine + 0.5, y + CAP_Y + 0.4)
+    # COL spine beside the bits' units
+    box("met4", SPINE - STRIP / 2, PITCH / 2 - 0.165, SPINE + STRIP / 2, top + 2.19)
 
     # dummy units, top and bottom plates tied to VSS
     for y in (-PITCH, top + 2 * PITCH):
         tab = draw_unit(drawing, cell, y, tab_via3=True)
-        box("met4", 0.61, tab - 0.3, CAP_X + 0.6, tab + 0.3)
+        box("met4", 0.61, tab - 0.3, CAP_X + UNIT - 0.075, tab + 0.3)
+        box("met4", CAP_X + UNIT - 0.405, y + PITCH / 2, CAP_X + UNIT - 0.075, tab + 0.3)
         box("met2", vss_x, tab - 0.185, 0.8, tab + 0.185)
 
     # half unit: COL-side unit over a VSS plane, then the driven unit
     low, high = top, top + PITCH
-    col_tab = draw_unit(drawing, cell, low, tab_via3=True)
+    col_tab = draw_unit(drawing, cell, low)
     ofsb_tab = draw_unit(drawing, cell, high)
-    box("met4", spine - 0.5, low - CAP_Y - 0.4, spine + 0.5, low + 0.3)
-    box("met4", 0.61, low - 0.3, spine, low + 0.3)
-    box("met4", 0.61, low - 0.3, 1.01, col_tab + 0.2)
-    box("met4", spine - 0.5, high - CAP_Y - 0.4, spine + 0.5, high + CAP_Y + 0.4)
+    join = low + 2.0
+    box("met3", CAP_X + UNIT, join - 0.25, SPINE + 0.25, join + 0.25)
+    drawing.via3(cell, SPINE, join)
+    box("met4", SPINE - STRIP / 2, low + PITCH / 2 - 0.165, SPINE + STRIP / 2, high + PITCH / 2 + 0.165)
     plane = (1.3, low - 0.17, CAP_X + UNIT + 0.14 + 0.2, low + PITCH - CAP_Y + 0.14)
     box("met2", *plane)
     for k in range(8):
         drawing.via(cell, 2.0 + k * 1.0, low)
 
     # MID down to its reset through a metal 3 island clear of the units
-    island = CAP_X + UNIT + 1.4 + 0.3
-    box("met4", CAP_X + UNIT - 0.5, col_tab - 0.3, island + 0.3, col_tab + 0.3)
-    box("met3", island - 0.3, col_tab - 0.3, island + 0.3, col_tab + 0.3)
-    drawing.via3(cell, island, col_tab)
-    drawing.via2(cell, island, col_tab)
+    island = SPINE + 0.8
+    box("met4", SPINE, high - 0.3, island + 0.3, high + 0.3)
+    box("met3", island - 0.3, high - 0.3, island + 0.3, high + 0.3)
+    drawing.via3(cell, island, high)
+    drawing.via2(cell, island, high)
+    box("met2", island - 0.15, col_tab, island + 0.15, high)
     drawing.via(cell, island, col_tab)
 
     # column reset (COL to VCR) and midpoint reset (MID to VSS), gates on RST
@@ -567,7 +566,7 @@ def draw_column(drawing, bit):
     drawing.label(cell, "met1", "RST", 0.1, rst_y)
     drawing.label(cell, "met1", "OFSN", 0.1, ofsn_y)
     drawing.label(cell, "met1", "VCR", 0.1, vcr_y)
-    drawing.label(cell, "met4", "COL", spine, PITCH / 2)
+    drawing.label(cell, "met4", "COL", SPINE, PITCH)
     drawing.label(cell, "met2", "VDDA", vdda_x, 2 * PITCH)
     drawing.label(cell, "met2", "VSS", vss_x, 2 * PITCH)
     return cell
