@@ -34,11 +34,11 @@ xblo lin VSS VSS vddl vddl lo sky130_fd_sc_hd__buf_4
 vqin qin VSS {quiet * vdd}
 xbq qin VSS VSS vddl vddl qen sky130_fd_sc_hd__buf_2
 
-* WL low, X high, XB low, RST low, OFSN high, GN low, CLKC low, WEN low, DOUT low; VCR at VSS
+* WL low, X high, XB low, RST low, OFS low, OFSN high, GN low, CLKC low, WEN low, DOUT low; VCR at VSS
 xtop lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo hi lo lo lo lo lo lo qen lo lo VSS dec vdda vdd VSS humwell
++ lo lo hi lo lo lo lo lo lo qen lo lo VSS dec vdda vdd VSS humwell
 * DEC's next stage: the logic's input cell
 xld dec VSS VSS vddl vddl decb sky130_fd_sc_hd__buf_1
 

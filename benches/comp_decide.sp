@@ -100,7 +100,7 @@ vq qs 0 {quiet*vdd}
 xbq qs 0 0 vddl vddl QEN sky130_fd_sc_hd__buf_2
 
 * ---- INN: the reference DAC at the code
-xdac GN4 GN3 GN2 GN1 GN0 RST DACN vdda 0 hw_dac
+xdac GN4 GN3 GN2 GN1 GN0 RST DACN vdda vddl 0 hw_dac
 
 * ---- INP: a column-like node reset to VCR (the bench's source through a kit resistor)
 vvcr vcrs 0 pwl(0 {vcr1} {3*per} {vcr1} {3*per+2n} {vcr2} {6*per} {vcr2} {6*per+2n} {vcr3})

@@ -1,15 +1,8 @@
-power: the analog blocks' power at 100 kS/s in fast mode, the plan's workload
-* The plan, section Budgets (power workload) and section Benches, bench power; the design
-* review, DR5. The whole column with its SAR logic in d_cosim (the power harness): the
-* weights 0xA5C3 written, then four conversions at 100 kS/s (one start every 10 cycles of the
-* 1 MHz clock) with 4, 8, 12 and 16 rows active. Over exactly those 40 cycles (the marker
-* pwin, from rising edge 69 to 109) it averages:
-*   analog_uw  VDDA (bits, write driver, DAC and offset drivers) plus the comparator's VDD
-*   lines_uw   VDDL, the kit interface cells that drive every gate line (printed apart, a
-*              cross-check of the flow's line power; DR5)
-*   array_uw   VDDA alone
-* and prints count_errors of the four conversions (they must be right for the figure to
-* count). The clock is fast mode's; the rows run this bench at the typical corner only.
+power: the analog blocks' power at 100 kS/s in fast mode, workload 0xA5C3
+* Four back-to-back conversions with 4, 8, 12 and 16 rows active, averaged over exactly their
+* 40 cycles (marker pwin). analog_uw is VDDA plus the comparator's VDD; lines_uw is VDDL, the
+* interface cells that drive the gate lines, printed apart; count_errors must be 0 for the
+* figure to count.
 
 .include $ROOT/cells/humwell.spice
 .include $ROOT/benches/lib/sar_power.spice
@@ -35,10 +28,10 @@ rclk clk_s clk 100
 xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0
-+ rst ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout VSS dec vdda vdd VSS humwell
++ rst ofs ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout VSS dec vdda vdd VSS humwell
 
-* fin rises at rising edge 109 (edge n at (n - 1/2) T)
-.tran {per / 20} {109 * per}
+* fin rises at rising edge 114; edge n lies at (n - 1/2) T
+.tran {per / 20} {114 * per}
 
 .control
 set num_threads=1
@@ -58,15 +51,15 @@ foreach b 0 1 2 3 4 5 6 7
   end
 end
 * the window of the averages must be the marker's
-if abs(tw1 - 68.5 * per_c) > 0.1 * per_c
+if abs(tw1 - 73.5 * per_c) > 0.1 * per_c
   echo "Error: the power window does not start at the marker"
 end
-if abs(tw2 - 108.5 * per_c) > 0.1 * per_c
+if abs(tw2 - 113.5 * per_c) > 0.1 * per_c
   echo "Error: the power window does not end at the marker"
 end
-* ---- the averages over the window, rising edges 69 to 109
-let w1 = 68.5 * per_c
-let w2 = 108.5 * per_c
+* ---- the averages over the window, rising edges 74 to 114
+let w1 = 73.5 * per_c
+let w2 = 113.5 * per_c
 let p_a = -i(vvdda) * v(vdda_s)
 let p_c = -i(vvdd) * v(vdd_s)
 let p_l = -i(vvddl) * v(vddl_s)

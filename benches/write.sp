@@ -33,13 +33,14 @@ xbxl vss vss vss vdd vdd lo_x sky130_fd_sc_hd__buf_2
 xbxb vdd vss vss vdd vdd hi_xb sky130_fd_sc_hd__buf_2
 xbrst vdd vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xbofs vdd vss vss vdd vdd ofsn sky130_fd_sc_hd__buf_2
+xbofp vss vss vss vdd vdd ofs sky130_fd_sc_hd__buf_2
 
 * ---- the write driver and the column
-xwdrv we din bl blb vdda vss hw_wdrv
+xwdrv we din bl blb vdda vdd vss hw_wdrv
 xcol bl blb lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl wl0
 + lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x
 + hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb
-+ rst ofsn vss col vdda vss hw_column
++ rst ofs ofsn vss col vdda vss hw_column
 
 * ---- a defined start: bit 0 holds 0; the others alternate, bit 15 holds 1
 * (b1 = not q, b2 = not qb = q)

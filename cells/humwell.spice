@@ -9,16 +9,16 @@
 .subckt humwell WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + X15 X14 X13 X12 X11 X10 X9 X8 X7 X6 X5 X4 X3 X2 X1 X0
 + XB15 XB14 XB13 XB12 XB11 XB10 XB9 XB8 XB7 XB6 XB5 XB4 XB3 XB2 XB1 XB0
-+ RST OFSN GN4 GN3 GN2 GN1 GN0 CLKC QEN WEN DOUT VCR DEC VDDA VDD VSS
++ RST OFS OFSN GN4 GN3 GN2 GN1 GN0 CLKC QEN WEN DOUT VCR DEC VDDA VDD VSS
 * the column: BL/BLB from the write driver, COL to the comparator's INP
 xcol BL BLB WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + X15 X14 X13 X12 X11 X10 X9 X8 X7 X6 X5 X4 X3 X2 X1 X0
 + XB15 XB14 XB13 XB12 XB11 XB10 XB9 XB8 XB7 XB6 XB5 XB4 XB3 XB2 XB1 XB0
-+ RST OFSN VCR COL VDDA VSS hw_column
++ RST OFS OFSN VCR COL VDDA VSS hw_column
 * the reference: DACN to the comparator's INN; its wire load copies COL's
-xdac GN4 GN3 GN2 GN1 GN0 RST DACN VDDA VSS hw_dac
+xdac GN4 GN3 GN2 GN1 GN0 RST DACN VDDA VDD VSS hw_dac
 * the decision: DEC = 1 when COL > DACN (the count keeps the trial's bit)
 xcomp COL DACN CLKC QEN DEC VDD VSS hw_comp
 * the bitline driver: BL = DOUT, BLB = not DOUT while WEN; both at VDDA otherwise
-xwdrv WEN DOUT BL BLB VDDA VSS hw_wdrv
+xwdrv WEN DOUT BL BLB VDDA VDD VSS hw_wdrv
 .ends humwell

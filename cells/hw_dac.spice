@@ -30,7 +30,7 @@
 * along the SAR paths 16-8-4-6-7, 16-8-12-10-11 and 16-8-4-2-1 at ss 0 C 0.45 V (worst
 * 0.02 mV) and at slow PMOS 0 C 0.45 V (kit "sf", the plan's rising-edge case: worst
 * 0.06 mV); with 32/32/16/8/8 fingers the slow-PMOS case missed (0.76 mV).
-.subckt hw_dac GN4 GN3 GN2 GN1 GN0 RST DACN VDDA VSS
+.subckt hw_dac GN4 GN3 GN2 GN1 GN0 RST DACN VDDA VDD VSS
 * ---- the 16 units: each a separate instance (no m=, each has its own mismatch draw)
 * group of 8 (GN4), bottoms on B8
 xc8a DACN B8 sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07

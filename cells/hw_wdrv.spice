@@ -22,7 +22,7 @@
 *
 * Ports: WE write enable, DIN data (both 0..VDD), BL BLB bitlines, VDDA array supply,
 * VSS ground and substrate.
-.subckt hw_wdrv WE DIN BL BLB VDDA VSS
+.subckt hw_wdrv WE DIN BL BLB VDDA VDD VSS
 * ---- BLB = not (WE and DIN)
 * series pull-down, gates at VDD: 1 um each pulls 25 fF of bitline and the cell's
 * forward-biased pull-up (tens of nA) down in nanoseconds

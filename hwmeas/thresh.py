@@ -6,7 +6,7 @@ $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. It loads the whole analog top
 the thresh harness (hw_sar and a bench-only user in d_cosim) into one ngspice session:
 
 - all ones are written; then for each threshold k = 1..16, five full conversions with k-1 rows
-  active (the harness's fixed schedule: conversion m is accepted at rising edge 69 + 9 m);
+  active (the harness's fixed schedule: conversion m is accepted at rising edge 74 + 10 m);
 - before each conversion the column's reset level VCR (a port of humwell, driven here through
   a source resistance) is set by the search of hwmeas.search, within +-1 count of VSS;
 - each conversion gives its count (k-1 or k: the decision at trial D = k) and a continuous
@@ -37,11 +37,11 @@ import numpy as np
 from hwmeas.ngshared import Session, SimulationError
 from hwmeas.search import Search, SearchError, summarise, threshold_error
 
-FIRST_EDGE = 69       # rising edge that accepts conversion 0 (the harness's schedule)
-SPACING = 9           # edges between conversions
+FIRST_EDGE = 74       # rising edge that accepts conversion 0 (the harness's schedule)
+SPACING = 10          # edges between conversions
 PER_THRESHOLD = 5     # conversions a threshold
 THRESHOLDS = range(1, 17)
-FINAL_EDGE = 788      # fin
+FINAL_EDGE = 873      # fin
 VX = 0.3              # V: common mode of DP and DN at which the figure is read (mid-integration)
 COUNT_BITS = 5
 
@@ -150,7 +150,7 @@ def deck(root, work, header, netlist, vdd, vdda):
         "xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0",
         "+ x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0",
         "+ xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0",
-        "+ rst ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout vcr dec vdda vdd VSS humwell",
+        "+ rst ofs ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout vcr dec vdda vdd VSS humwell",
         f".tran 0.2u {FINAL_EDGE * 4e-6}",
         ".save " + " ".join(SAVES),
         ".end",
@@ -197,12 +197,12 @@ def main():
             session.run_until(edge_time(edge - 1.5, period), first=first, overshoot=period / 4)
             first = False
             session.command(f"alter vvcr dc={vcr:.9g}")
-            # the plates settle in cycle E+1; the first trial fires at the falling edge in E+2
-            t_first = edge_time(edge + 2, period) + period / 2
+            # the plates settle in cycles E+1 and E+2; the first trial fires at the falling edge in E+3
+            t_first = edge_time(edge + 3, period) + period / 2
             j = decisive_trial(k)
-            t_fire = edge_time(edge + 2 + j, period) + period / 2
-            # count and done are valid from edge E+7 to E+8
-            t_done = edge_time(edge + 7, period) + period / 4
+            t_fire = edge_time(edge + 3 + j, period) + period / 2
+            # count and done are valid from edge E+8 to E+9
+            t_done = edge_time(edge + 8, period) + period / 4
             time = session.run_until(t_done + period / 20, overshoot=period / 4)
             got = count_at(session, t_done)
             if got not in (k - 1, k):

@@ -49,15 +49,18 @@ def test_rtl_bench_passes(tmp_path):
 
 # Each slip is one a designer could make; the bench must count failures for each.
 SLIPS = {
-    "xb rises with x falling": ("assign xb    = ~(xc & {16{p | n1}});", "assign xb    = ~(xc & {16{p}});"),
-    "ofsn up half a cycle early": ("assign ofsn  = ~(n1 | c7);", "assign ofsn  = ~n1;"),
-    "comparator fired after b4 kept": ("en(t & (first | ~r[4]))", "en(t)"),
-    "gn groups 8 and 4 swapped": ("code[3] | code[4], code[2] | code[4]", "code[2] | code[4], code[3] | code[4]"),
-    "x not captured": ("assign xr    = xc & {16{p & n1}};", "assign xr    = x & {16{p & n1}};"),
+    "xb rises with x falling": ("assign xb    = ~(xc & {16{win_q | n1}});", "assign xb    = ~(xc & {16{win_q}});"),
+    "ofsn moves with rst": ("assign ofsn  = ~n1;", "assign ofsn  = ~win_q;"),
+    "comparator fired after b4 kept": ("en(trial_q & (first_q | ~r[4]))", "en(trial_q)"),
+    "gn groups 8 and 4 swapped": ("~{code_d[3] | code_d[4], code_d[2] | code_d[4],", "~{code_d[2] | code_d[4], code_d[3] | code_d[4],"),
+    "x not captured": ("assign xr    = xc & {16{win_q & n1}};", "assign xr    = x & {16{win_q & n1}};"),
     "start beats we": ("assign acc_st = ready & start & ~we;", "assign acc_st = ready & start;"),
-    "word line in the first write cycle": ("assign w1    = j[2] & j[1] & ~j[0] & ~j[3];",
-                                           "assign w1    = j[2] & ~j[0] & ~j[3];"),
-    "no start in cycle 7": ("assign ready  = rst_n & (idle | c7);", "assign ready  = rst_n & idle;"),
+    "word line in the first write cycle": ("wl_one_q <= (mode_d == M_WRITE) & (ph_d == 4'd1);",
+                                           "wl_one_q <= (mode_d == M_WRITE) & (ph_d == 4'd0);"),
+    "no start in the last cycle": ("rdy_q    <= (mode_d == M_IDLE) | (conv_d & ph_d == 4'd9);",
+                                   "rdy_q    <= (mode_d == M_IDLE);"),
+    "no power-on write": ("            mode_d = M_INIT;\n", "            mode_d = M_IDLE;\n"),
+    "rst decoded from several state bits": ("assign rst   = ~win_q;", "assign rst   = ~(conv & (ph >= 4'd1) & (ph <= 4'd7));"),
 }
 
 
@@ -89,17 +92,17 @@ def test_reset_levels_without_clock_edge_fail_when_x(tmp_path):
 # The tops' schedule in rising edges from t = 0 (edge n at (n - 1/2) T with the deck's clock,
 # low for its first half period). The decks' stop times and windows rest on these numbers.
 SCHEDULE = {
-    "func_fast_fin_edge": 582,      # quiet = 0: 582 cycles, 582 us at 1 MHz
-    "func_quiet_fin_edge": 221,     # quiet = 1: 221 cycles, 884 us at 250 kHz
-    "func_fast_pat_edge": 221,
-    "func_fast_first_conv_edge": 69,
-    "power_pwin_rise_edge": 69,
-    "power_pwin_fall_edge": 109,
-    "power_fin_edge": 109,          # 109 cycles, 109 us at 1 MHz
-    "thresh_first_accept_edge": 69,  # conversion m accepted at 69 + 9 m, its cycle 7 at 76 + 9 m
-    "thresh_conv79_accept_edge": 780,
-    "thresh_conv79_done_edge": 787,
-    "thresh_fin_edge": 788,         # 788 cycles, 3152 us at 250 kHz
+    "func_fast_fin_edge": 637,      # quiet = 0: 637 cycles, 637 us at 1 MHz
+    "func_quiet_fin_edge": 243,     # quiet = 1: 243 cycles, 972 us at 250 kHz
+    "func_fast_pat_edge": 243,
+    "func_fast_first_conv_edge": 74,
+    "power_pwin_rise_edge": 74,
+    "power_pwin_fall_edge": 114,
+    "power_fin_edge": 114,          # 114 cycles, 114 us at 1 MHz
+    "thresh_first_accept_edge": 74,  # conversion m accepted at 74 + 10 m, its cycle 8 at 82 + 10 m
+    "thresh_conv79_accept_edge": 864,
+    "thresh_conv79_done_edge": 872,
+    "thresh_fin_edge": 873,         # 873 cycles, 3492 us at 250 kHz
     "func_fast_count_err": 0,
     "func_fast_read_err": 0,
     "func_quiet_count_err": 0,

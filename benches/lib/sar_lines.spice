@@ -38,12 +38,12 @@ ahw_lines [ hwd_wl15 hwd_wl14 hwd_wl13 hwd_wl12 hwd_wl11 hwd_wl10 hwd_wl9 hwd_wl
 + hwd_wl6 hwd_wl5 hwd_wl4 hwd_wl3 hwd_wl2 hwd_wl1 hwd_wl0 hwd_x15 hwd_x14 hwd_x13 hwd_x12
 + hwd_x11 hwd_x10 hwd_x9 hwd_x8 hwd_x7 hwd_x6 hwd_x5 hwd_x4 hwd_x3 hwd_x2 hwd_x1 hwd_x0 hwd_xb15
 + hwd_xb14 hwd_xb13 hwd_xb12 hwd_xb11 hwd_xb10 hwd_xb9 hwd_xb8 hwd_xb7 hwd_xb6 hwd_xb5 hwd_xb4
-+ hwd_xb3 hwd_xb2 hwd_xb1 hwd_xb0 hwd_rst hwd_ofsn hwd_gn4 hwd_gn3 hwd_gn2 hwd_gn1 hwd_gn0
++ hwd_xb3 hwd_xb2 hwd_xb1 hwd_xb0 hwd_rst hwd_ofs hwd_ofsn hwd_gn4 hwd_gn3 hwd_gn2 hwd_gn1 hwd_gn0
 + hwd_clkc hwd_qen hwd_wen hwd_dout ] [ hwa_wl15 hwa_wl14 hwa_wl13 hwa_wl12 hwa_wl11 hwa_wl10
 + hwa_wl9 hwa_wl8 hwa_wl7 hwa_wl6 hwa_wl5 hwa_wl4 hwa_wl3 hwa_wl2 hwa_wl1 hwa_wl0 hwa_x15
 + hwa_x14 hwa_x13 hwa_x12 hwa_x11 hwa_x10 hwa_x9 hwa_x8 hwa_x7 hwa_x6 hwa_x5 hwa_x4 hwa_x3
 + hwa_x2 hwa_x1 hwa_x0 hwa_xb15 hwa_xb14 hwa_xb13 hwa_xb12 hwa_xb11 hwa_xb10 hwa_xb9 hwa_xb8
-+ hwa_xb7 hwa_xb6 hwa_xb5 hwa_xb4 hwa_xb3 hwa_xb2 hwa_xb1 hwa_xb0 hwa_rst hwa_ofsn hwa_gn4
++ hwa_xb7 hwa_xb6 hwa_xb5 hwa_xb4 hwa_xb3 hwa_xb2 hwa_xb1 hwa_xb0 hwa_rst hwa_ofs hwa_ofsn hwa_gn4
 + hwa_gn3 hwa_gn2 hwa_gn1 hwa_gn0 hwa_clkc hwa_qen hwa_wen hwa_dout ] hw_line_bridge
 
 xhw_wl15 hwa_wl15 VSS VSS VDDL VDDL wl15 sky130_fd_sc_hd__inv_1
@@ -95,6 +95,7 @@ xhw_xb2 hwa_xb2 VSS VSS VDDL VDDL xb2 sky130_fd_sc_hd__inv_1
 xhw_xb1 hwa_xb1 VSS VSS VDDL VDDL xb1 sky130_fd_sc_hd__inv_1
 xhw_xb0 hwa_xb0 VSS VSS VDDL VDDL xb0 sky130_fd_sc_hd__inv_1
 xhw_rst hwa_rst VSS VSS VDDL VDDL rst sky130_fd_sc_hd__inv_1
+xhw_ofs hwa_ofs VSS VSS VDDL VDDL ofs sky130_fd_sc_hd__inv_1
 xhw_ofsn hwa_ofsn VSS VSS VDDL VDDL ofsn sky130_fd_sc_hd__inv_1
 xhw_gn4 hwa_gn4 VSS VSS VDDL VDDL gn4 sky130_fd_sc_hd__inv_2
 xhw_gn3 hwa_gn3 VSS VSS VDDL VDDL gn3 sky130_fd_sc_hd__inv_2

@@ -20,7 +20,7 @@ ahw_thresh_top [ hwd_clk hwd_quiet hwd_dec ] [ hwd_wl15 hwd_wl14 hwd_wl13 hwd_wl
 + hwd_wl10 hwd_wl9 hwd_wl8 hwd_wl7 hwd_wl6 hwd_wl5 hwd_wl4 hwd_wl3 hwd_wl2 hwd_wl1 hwd_wl0
 + hwd_x15 hwd_x14 hwd_x13 hwd_x12 hwd_x11 hwd_x10 hwd_x9 hwd_x8 hwd_x7 hwd_x6 hwd_x5 hwd_x4
 + hwd_x3 hwd_x2 hwd_x1 hwd_x0 hwd_xb15 hwd_xb14 hwd_xb13 hwd_xb12 hwd_xb11 hwd_xb10 hwd_xb9
-+ hwd_xb8 hwd_xb7 hwd_xb6 hwd_xb5 hwd_xb4 hwd_xb3 hwd_xb2 hwd_xb1 hwd_xb0 hwd_rst hwd_ofsn
++ hwd_xb8 hwd_xb7 hwd_xb6 hwd_xb5 hwd_xb4 hwd_xb3 hwd_xb2 hwd_xb1 hwd_xb0 hwd_rst hwd_ofs hwd_ofsn
 + hwd_gn4 hwd_gn3 hwd_gn2 hwd_gn1 hwd_gn0 hwd_clkc hwd_qen hwd_wen hwd_dout hwd_count4
 + hwd_count3 hwd_count2 hwd_count1 hwd_count0 hwd_done hwd_conv hwd_fin ] hw_thresh_top
 

@@ -25,6 +25,7 @@ module func_top (
     output logic [15:0] xr,
     output logic [15:0] xb,
     output logic        rst,
+    output logic        ofs,
     output logic        ofsn,
     output logic [4:0]  gn,
     output logic        clkc,
@@ -42,7 +43,7 @@ module func_top (
 
     logic [4:0] count;
     logic       done, ready;
-    sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofsn, .gn, .clkc, .qen, .wen, .dout,
+    sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofs, .ofsn, .gn, .clkc, .qen, .wen, .dout,
                 .count, .done, .ready);
 
     initial begin
@@ -56,7 +57,7 @@ module func_top (
         conv <= 1'b1;
         u.end_convert(n);
         conv <= 1'b0;
-        if (n != expected && errors != 8'hFF) errors = errors + 1;
+        if (n !== expected && errors != 8'hFF) errors = errors + 1;
     endtask
 
     initial begin

@@ -20,6 +20,7 @@ module power_top (
     output logic [15:0] xr,
     output logic [15:0] xb,
     output logic        rst,
+    output logic        ofs,
     output logic        ofsn,
     output logic [4:0]  gn,
     output logic        clkc,
@@ -36,7 +37,7 @@ module power_top (
 
     logic [4:0] count;
     logic       done, ready;
-    sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofsn, .gn, .clkc, .qen, .wen, .dout,
+    sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofs, .ofsn, .gn, .clkc, .qen, .wen, .dout,
                 .count, .done, .ready);
 
     initial begin
@@ -65,7 +66,7 @@ module power_top (
             end
             if (e != first + PERIOD * k && count_err != 8'hFF) count_err = count_err + 1;
             u.end_convert(n);
-            if (n != ones(rows[k] & PATTERN) && count_err != 8'hFF) count_err = count_err + 1;
+            if (n !== ones(rows[k] & PATTERN) && count_err != 8'hFF) count_err = count_err + 1;
         end
         u.until_edge(first + PERIOD * 4);
         u.tick();                               // edge first + 40

@@ -19,6 +19,7 @@ module sar_user (
     output logic [15:0] xr,
     output logic [15:0] xb,
     output logic        rst,
+    output logic        ofs,
     output logic        ofsn,
     output logic [4:0]  gn,
     output logic        clkc,
@@ -36,7 +37,7 @@ module sar_user (
     int unsigned edge_n = 0;
 
     hw_sar u_sar (.clk, .rst_n, .quiet, .start, .x, .we, .addr, .din, .dec,
-                  .count, .done, .ready, .wl, .xr, .xb, .rst, .ofsn, .gn, .clkc, .qen, .wen, .dout);
+                  .count, .done, .ready, .wl, .xr, .xb, .rst, .ofs, .ofsn, .gn, .clkc, .qen, .wen, .dout);
 
     task automatic tick();
         @(posedge clk);

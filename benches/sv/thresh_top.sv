@@ -22,6 +22,7 @@ module thresh_top (
     output logic [15:0] xr,
     output logic [15:0] xb,
     output logic        rst,
+    output logic        ofs,
     output logic        ofsn,
     output logic [4:0]  gn,
     output logic        clkc,
@@ -34,11 +35,11 @@ module thresh_top (
     output logic        fin
 );
     parameter int RESET_CYCLES = 4;
-    parameter int PERIOD = 9;                   // rising edges from one start to the next
+    parameter int PERIOD = 10;                  // rising edges from one start to the next
     parameter int S = 5;                        // conversions a threshold
 
     logic ready;
-    sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofsn, .gn, .clkc, .qen, .wen, .dout,
+    sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofs, .ofsn, .gn, .clkc, .qen, .wen, .dout,
                 .count, .done, .ready);
 
     initial begin

@@ -22,7 +22,7 @@ module tb_hw_sar;
     logic [3:0]  addr = '0;
     logic        dec = 1'b0;
     logic [4:0]  count, gn;
-    logic        done, ready, rst, ofsn, clkc, qen, wen, dout;
+    logic        done, ready, rst, ofs, ofsn, clkc, qen, wen, dout;
     logic [15:0] wl, xr, xb;
 
     hw_sar dut (.*);
@@ -38,8 +38,11 @@ module tb_hw_sar;
     // Icarus 13's $isunknown reports 1 for a known concatenation of nets wider than 64 bits,
     // so unknown outputs are found by a reduction, which is X for any X or Z bit.
     function automatic bit any_unknown();
-        return (^{count, done, ready, wl, xr, xb, rst, ofsn, gn, clkc, qen, wen, dout}) === 1'bx;
+        return (^{count, done, ready, wl, xr, xb, rst, ofs, ofsn, gn, clkc, qen, wen, dout}) === 1'bx;
     endfunction
+
+    typedef enum {M_BOOT, M_INIT, M_IDLE, M_CONV, M_WRITE} mode_e;
+    mode_e       m_mode = M_BOOT;
 
     // ---- bookkeeping
     int failures = 0, unknown = 0, checks = 0, conversions = 0, writes = 0;
@@ -58,12 +61,13 @@ module tb_hw_sar;
     end
 
     // ---- array model: a falling word line stores dout in its row (written through lines only)
-    logic [15:0] arr = '0;
+    logic [15:0] arr = 16'h5A5A;      // not what the power-on write leaves
     realtime t_wl_rise = 0, t_wl_fall = -1e9, t_wen_rise = 0;
     logic    dout_at_wen;
     always @(posedge wen) begin t_wen_rise = $realtime; #1 dout_at_wen = dout; end
     always @(wl) if (rst_n === 1'b1) begin
-        if (ones(wl) > 1) fail($sformatf("more than one word line: %h", wl));
+        if (ones(wl) > 1 && !(m_mode == M_INIT && wl === 16'hFFFF))
+            fail($sformatf("more than one word line outside the power-on write: %h", wl));
         if (wl !== '0) begin
             t_wl_rise = $realtime;
             if (wen !== 1'b1) fail("word line high without wen");
@@ -74,7 +78,8 @@ module tb_hw_sar;
     for (genvar i = 0; i < 16; i++) begin : g_row
         always @(negedge wl[i]) if (rst_n === 1'b1) begin
             t_wl_fall = $realtime;
-            if ($realtime - t_wl_rise != 2 * half) fail($sformatf("wl%0d not high for exactly one cycle", i));
+            if ($realtime - t_wl_rise != (m_mode == M_INIT ? 4 : 2) * half)
+                fail($sformatf("wl%0d high for %0t", i, $realtime - t_wl_rise));
             if (wen === 1'b1) arr[i] = dout;
             writes++;
         end
@@ -92,7 +97,7 @@ module tb_hw_sar;
     int trials = 0;
     always @(negedge clkc) if (rst_n) begin
         if (clk !== 1'b0 || $realtime != t_neg) fail("clkc falls away from a falling clock edge");
-        if (rst !== 1'b0 || ofsn !== 1'b0) fail("comparator fired while rst or ofsn is high");
+        if (rst !== 1'b0 || ofsn !== 1'b0 || ofs !== 1'b1) fail("comparator fired while rst or ofsn is high");
         if ((xr & xb) !== '0) fail("comparator fired with a row's xr and xb both high");
         if (!g0_consistent(gn)) fail($sformatf("gn %b is no trial code", gn));
         dec = (ones(xr & arr) >= dac_code(gn));
@@ -114,19 +119,25 @@ module tb_hw_sar;
             fail($sformatf("xb%0d rises %0t after x%0d fell, not half a cycle", i, $realtime - t_xr_fall[i], i));
     end
 
-    // ---- every line moves only at a clock edge
-    wire [65:0] lines = {wl, xr, xb, rst, ofsn, gn, clkc, qen, wen, dout, done, ready, count};
+    // ---- every line moves only at a clock edge, and once at most
+    wire [66:0] lines = {wl, xr, xb, rst, ofs, ofsn, gn, clkc, qen, wen, dout, done, ready, count};
     always @(lines) if (rst_n && $realtime != t_pos && $realtime != t_neg && $realtime > 0)
         fail($sformatf("a line moved away from a clock edge: %h", lines));
+    realtime t_moved [67];
+    for (genvar i = 0; i < 67; i++) begin : g_glitch
+        initial t_moved[i] = -1.0;
+        always @(lines[i]) if (rst_n === 1'b1) begin
+            if ($realtime == t_moved[i]) fail($sformatf("line bit %0d glitched at one edge", i));
+            t_moved[i] = $realtime;
+        end
+    end
 
     // ---- reference model, by cycle number (written apart from the logic)
-    typedef enum {M_IDLE, M_CONV, M_WRITE} mode_e;
-    mode_e       m_mode = M_IDLE;
     int          m_cyc = 0;
     logic [15:0] m_x = '0, m_w = '0;
     logic [3:0]  m_a = '0;
     logic        m_d = 1'b0, m_q = 1'b0, m_b4 = 1'b0;
-    logic [4:0]  m_code [2:6];
+    logic [4:0]  m_code [3:8];
     logic [4:0]  m_count = '0, m_next = '0;
     bit          m_ready;
 
@@ -139,27 +150,31 @@ module tb_hw_sar;
     task automatic m_plan(input int n);               // the trial codes of an ideal search
         logic [4:0] bits;
         bits = '0;
-        m_code[2] = 5'd16;
+        m_code[3] = 5'd16;
         m_b4 = (n >= 16);
         if (m_b4) begin
-            for (int c = 3; c <= 6; c++) m_code[c] = 5'd16;
+            for (int c = 4; c <= 7; c++) m_code[c] = 5'd16;
             m_next = 5'd16;
         end else begin
             for (int k = 3; k >= 0; k--) begin
-                m_code[6 - k] = bits | (5'd1 << k);
+                m_code[7 - k] = bits | (5'd1 << k);
                 if (n >= (bits | (5'd1 << k))) bits = bits | (5'd1 << k);
             end
             m_next = bits;
         end
+        m_code[8] = m_next;
     endtask
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            m_mode = M_IDLE; m_cyc = 0; m_count = '0; m_q = 1'b0; m_d = 1'b0;
+            m_mode = M_BOOT; m_cyc = 0; m_count = '0; m_q = 1'b0; m_d = 1'b0;
+        end else if (m_mode == M_BOOT) begin
+            m_mode = M_INIT; m_cyc = 0;
         end else begin
-            m_ready = (m_mode == M_IDLE) || (m_mode == M_CONV && m_cyc == 7);
-            if (m_mode == M_CONV && m_cyc == 7) m_mode = M_IDLE;
+            m_ready = (m_mode == M_IDLE) || (m_mode == M_CONV && m_cyc == 9);
+            if (m_mode == M_CONV && m_cyc == 9) m_mode = M_IDLE;
             if (m_mode == M_WRITE && m_cyc == 2) begin m_mode = M_IDLE; m_w[m_a] = m_d; end
+            if (m_mode == M_INIT && m_cyc == 3) begin m_mode = M_IDLE; m_w = '0; end
             if (m_ready && we) begin
                 m_mode = M_WRITE; m_cyc = 0; m_a = addr; m_d = din;
             end else if (m_ready && start) begin
@@ -168,7 +183,7 @@ module tb_hw_sar;
             end else if (m_mode != M_IDLE) begin
                 m_cyc++;
             end
-            if (m_mode == M_CONV && m_cyc == 7) m_count = m_next;
+            if (m_mode == M_CONV && m_cyc == 8) m_count = m_next;
         end
     end
 
@@ -177,19 +192,21 @@ module tb_hw_sar;
         bit c0 = m_mode == M_CONV;
         int c = m_cyc;
         logic [15:0] e_xr, e_xb, e_wl;
-        logic e_rst, e_ofsn, e_clkc, e_wen, e_done, e_ready;
+        logic e_rst, e_ofsn, e_clkc, e_wen, e_done, e_ready, e_dout;
         logic [4:0] e_gn;
-        if (rst_n !== 1'b1) return;
-        e_rst   = !(c0 && c >= 1);
-        e_xr    = (c0 && ((c == 1 && h) || (c >= 2 && c <= 6))) ? m_x : '0;
-        e_xb    = (c0 && ((c >= 1 && c <= 6) || (c == 7 && !h))) ? ~m_x : '1;
-        e_ofsn  = !(c0 && ((c == 1 && h) || c >= 2));
-        e_gn    = (c0 && c >= 2 && c <= 6) ? gn_of(m_code[c]) : 5'b11111;
-        e_clkc  = !(c0 && h && c >= 2 && c <= 6 && (c == 2 || !m_b4));
-        e_done  = c0 && c == 7;
-        e_ready = (m_mode == M_IDLE) || e_done;
-        e_wen   = m_mode == M_WRITE;
-        e_wl    = (m_mode == M_WRITE && c == 1) ? (16'b1 << m_a) : '0;
+        if (rst_n !== 1'b1 || m_mode == M_BOOT) return;
+        e_rst   = !(c0 && c >= 1 && c <= 7);
+        e_xr    = (c0 && ((c == 1 && h) || (c >= 2 && c <= 7))) ? m_x : '0;
+        e_xb    = (c0 && ((c >= 1 && c <= 7) || (c == 8 && !h))) ? ~m_x : '1;
+        e_ofsn  = !(c0 && ((c == 1 && h) || (c >= 2 && c <= 7) || (c == 8 && !h)));
+        e_gn    = (c0 && ((c >= 3 && c <= 7) || (c == 8 && !h))) ? gn_of(m_code[c]) : 5'b11111;
+        e_clkc  = !(c0 && h && c >= 3 && c <= 7 && (c == 3 || !m_b4));
+        e_done  = c0 && c == 8;
+        e_ready = (m_mode == M_IDLE) || (c0 && c == 9);
+        e_wen   = m_mode == M_WRITE || m_mode == M_INIT;
+        e_wl    = (m_mode == M_WRITE && c == 1) ? (16'b1 << m_a) :
+                  (m_mode == M_INIT && (c == 1 || c == 2)) ? 16'hFFFF : '0;
+        e_dout  = m_mode == M_INIT ? 1'b0 : m_d;
         checks++;
         if (any_unknown()) begin
             unknown++;
@@ -200,6 +217,7 @@ module tb_hw_sar;
         if (xr !== e_xr)       fail($sformatf("xr %h, expected %h (cycle %0d.%0d)", xr, e_xr, c, h));
         if (xb !== e_xb)       fail($sformatf("xb %h, expected %h (cycle %0d.%0d)", xb, e_xb, c, h));
         if (ofsn !== e_ofsn)   fail($sformatf("ofsn %b, expected %b (cycle %0d.%0d)", ofsn, e_ofsn, c, h));
+        if (ofs !== !e_ofsn)   fail($sformatf("ofs %b, expected %b (cycle %0d.%0d)", ofs, !e_ofsn, c, h));
         if (gn !== e_gn)       fail($sformatf("gn %b, expected %b (cycle %0d.%0d)", gn, e_gn, c, h));
         if (clkc !== e_clkc)   fail($sformatf("clkc %b, expected %b (cycle %0d.%0d)", clkc, e_clkc, c, h));
         if (done !== e_done)   fail($sformatf("done %b, expected %b", done, e_done));
@@ -207,8 +225,8 @@ module tb_hw_sar;
         if (wen !== e_wen)     fail($sformatf("wen %b, expected %b", wen, e_wen));
         if (wl !== e_wl)       fail($sformatf("wl %h, expected %h", wl, e_wl));
         if (qen !== m_q)       fail($sformatf("qen %b, expected the captured quiet %b", qen, m_q));
-        if (dout !== m_d)      fail($sformatf("dout %b, expected the captured din %b", dout, m_d));
-        if (!(c0 && c >= 3 && c <= 6) && count !== m_count)
+        if (dout !== e_dout)   fail($sformatf("dout %b, expected %b", dout, e_dout));
+        if (!(c0 && c >= 4 && c <= 7) && count !== m_count)
             fail($sformatf("count %0d, expected %0d (cycle %0d)", count, m_count, c));
     endtask
 
@@ -222,8 +240,8 @@ module tb_hw_sar;
             unknown++;
             $display("UNKNOWN %0t: an output is X or Z in reset (%s)", $realtime, when);
         end
-        if (rst !== 1'b1 || xb !== '1 || gn !== '1 || ofsn !== 1'b1 || clkc !== 1'b1)
-            fail($sformatf("reset levels (%s): rst %b xb %h gn %b ofsn %b clkc %b", when, rst, xb, gn, ofsn, clkc));
+        if (rst !== 1'b1 || xb !== '1 || gn !== '1 || ofsn !== 1'b1 || ofs !== 1'b0 || clkc !== 1'b1)
+            fail($sformatf("reset levels (%s): rst %b xb %h gn %b ofsn %b ofs %b clkc %b", when, rst, xb, gn, ofsn, ofs, clkc));
         if (xr !== '0 || wl !== '0 || wen !== 1'b0 || done !== 1'b0 || ready !== 1'b0)
             fail($sformatf("reset (%s): xr %h wl %h wen %b done %b ready %b", when, xr, wl, wen, done, ready));
     endtask
@@ -262,6 +280,10 @@ module tb_hw_sar;
         repeat (3) @(posedge clk);
         #(half / 2) check_reset("held");
         @(posedge clk) rst_n <= 1'b1;                    // synchronous release
+
+        // the power-on write: zeros everywhere, then ready
+        @(posedge clk); while (!ready) @(posedge clk);
+        if (arr !== 16'h0000) fail($sformatf("array %h after the power-on write", arr));
 
         // all ones, every count 0..16 (the b4 rule at 16)
         for (int a = 0; a < 16; a++) do_write(a, 1'b1);
@@ -314,7 +336,7 @@ module tb_hw_sar;
         @(posedge clk); while (!done) @(posedge clk);
         if (count != 13) fail($sformatf("start after a winning write: count %0d, expected 13", count));
 
-        // start held high: conversions every 8 cycles, each with its own cycle 0 in reset
+        // start held high: conversions every 10 cycles, each with its own cycle 0 in reset
         start <= 1'b1; x <= 16'h00FF;
         repeat (3) begin
             @(posedge clk); while (!done) @(posedge clk);
@@ -352,7 +374,10 @@ module tb_hw_sar;
         repeat (2) @(posedge clk);
         #(half / 2) check_reset("held again");
         @(posedge clk) rst_n <= 1'b1;
-        expect_count(16'hFFFF, 14);
+        expect_count(16'hFFFF, 0);                       // the power-on write ran again
+        if (arr !== 16'h0000) fail($sformatf("array %h after a reset in a conversion", arr));
+        do_write(4'd0, 1'b1);
+        do_write(4'd15, 1'b1);
         expect_count(16'h8001, 2);
 
         repeat (3) @(posedge clk);

@@ -44,12 +44,12 @@ module tb_tops;
     wire [15:0] f0_wl, f0_xr, f0_xb, f1_wl, f1_xr, f1_xb;
     wire [4:0]  f0_gn, f1_gn;
     wire [7:0]  f0_ce, f0_re, f1_ce, f1_re;
-    wire        f0_rst, f0_ofsn, f0_clkc, f0_qen, f0_wen, f0_dout, f0_fin, f0_conv, f0_pat, f0_dec;
-    wire        f1_rst, f1_ofsn, f1_clkc, f1_qen, f1_wen, f1_dout, f1_fin, f1_conv, f1_pat, f1_dec;
-    func_top f0 (clk_f, 1'b0, f0_dec, f0_wl, f0_xr, f0_xb, f0_rst, f0_ofsn, f0_gn, f0_clkc, f0_qen,
+    wire        f0_rst, f0_ofs, f0_ofsn, f0_clkc, f0_qen, f0_wen, f0_dout, f0_fin, f0_conv, f0_pat, f0_dec;
+    wire        f1_rst, f1_ofs, f1_ofsn, f1_clkc, f1_qen, f1_wen, f1_dout, f1_fin, f1_conv, f1_pat, f1_dec;
+    func_top f0 (clk_f, 1'b0, f0_dec, f0_wl, f0_xr, f0_xb, f0_rst, f0_ofs, f0_ofsn, f0_gn, f0_clkc, f0_qen,
                  f0_wen, f0_dout, f0_ce, f0_re, f0_fin, f0_conv, f0_pat);
     tb_analog a0 (f0_wl, f0_xr, f0_xb, f0_rst, f0_ofsn, f0_clkc, f0_wen, f0_dout, f0_gn, f0_dec);
-    func_top f1 (clk_q, 1'b1, f1_dec, f1_wl, f1_xr, f1_xb, f1_rst, f1_ofsn, f1_gn, f1_clkc, f1_qen,
+    func_top f1 (clk_q, 1'b1, f1_dec, f1_wl, f1_xr, f1_xb, f1_rst, f1_ofs, f1_ofsn, f1_gn, f1_clkc, f1_qen,
                  f1_wen, f1_dout, f1_ce, f1_re, f1_fin, f1_conv, f1_pat);
     tb_analog a1 (f1_wl, f1_xr, f1_xb, f1_rst, f1_ofsn, f1_clkc, f1_wen, f1_dout, f1_gn, f1_dec);
 
@@ -57,16 +57,16 @@ module tb_tops;
     wire [15:0] p_wl, p_xr, p_xb;
     wire [4:0]  p_gn;
     wire [7:0]  p_ce;
-    wire        p_rst, p_ofsn, p_clkc, p_qen, p_wen, p_dout, p_pwin, p_fin, p_dec;
-    power_top p (clk_f, 1'b0, p_dec, p_wl, p_xr, p_xb, p_rst, p_ofsn, p_gn, p_clkc, p_qen, p_wen,
+    wire        p_rst, p_ofs, p_ofsn, p_clkc, p_qen, p_wen, p_dout, p_pwin, p_fin, p_dec;
+    power_top p (clk_f, 1'b0, p_dec, p_wl, p_xr, p_xb, p_rst, p_ofs, p_ofsn, p_gn, p_clkc, p_qen, p_wen,
                  p_dout, p_ce, p_pwin, p_fin);
     tb_analog ap (p_wl, p_xr, p_xb, p_rst, p_ofsn, p_clkc, p_wen, p_dout, p_gn, p_dec);
 
     // ---- thresh, quiet
     wire [15:0] t_wl, t_xr, t_xb;
     wire [4:0]  t_gn, t_count;
-    wire        t_rst, t_ofsn, t_clkc, t_qen, t_wen, t_dout, t_done, t_conv, t_fin, t_dec;
-    thresh_top th (clk_q, 1'b1, t_dec, t_wl, t_xr, t_xb, t_rst, t_ofsn, t_gn, t_clkc, t_qen, t_wen,
+    wire        t_rst, t_ofs, t_ofsn, t_clkc, t_qen, t_wen, t_dout, t_done, t_conv, t_fin, t_dec;
+    thresh_top th (clk_q, 1'b1, t_dec, t_wl, t_xr, t_xb, t_rst, t_ofs, t_ofsn, t_gn, t_clkc, t_qen, t_wen,
                    t_dout, t_count, t_done, t_conv, t_fin);
     tb_analog at (t_wl, t_xr, t_xb, t_rst, t_ofsn, t_clkc, t_wen, t_dout, t_gn, t_dec);
 
@@ -92,15 +92,15 @@ module tb_tops;
     always @(posedge f1_conv) conv_f1++;
     always @(negedge p_rst) conv_p++;
 
-    // thresh schedule: each conversion's accepting edge and the edge of its cycle 7 (done)
+    // thresh schedule: each conversion's accepting edge and the edge of its cycle 8 (done)
     int m = 0, first_accept = 0;
     always @(posedge t_conv) begin
         if (m == 0) first_accept = eq;
-        else if (eq != first_accept + 9 * m) fail($sformatf("thresh conversion %0d accepted at edge %0d", m, eq));
+        else if (eq != first_accept + 10 * m) fail($sformatf("thresh conversion %0d accepted at edge %0d", m, eq));
         if (m < 2 || m == 79) $display("thresh_conv%0d_accept_edge = %0d", m, eq);
     end
     always @(posedge t_done) begin
-        if (eq != first_accept + 9 * m + 7) fail($sformatf("thresh conversion %0d: done at edge %0d", m, eq));
+        if (eq != first_accept + 10 * m + 8) fail($sformatf("thresh conversion %0d: done at edge %0d", m, eq));
         if (t_count != m / 5) fail($sformatf("thresh conversion %0d: count %0d, expected %0d", m, t_count, m / 5));
         if (m < 2 || m == 79) $display("thresh_conv%0d_done_edge = %0d", m, eq);
         m++;
