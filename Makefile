@@ -1,28 +1,45 @@
-# humwell: build, demo and test.
-#   make demo   the whole column at the typical corner, fast mode: prints the counts and errors
-#   make test   the project's tests (pytest), then the sign-off run, whole
-#   make rtl    compiles the logic and the bench tops for ngspice's d_cosim (Icarus)
+# humwell: build, demo, tests and the recorded sweeps
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIG := signoff/humwell.toml
+CONFIGS := signoff/humwell.toml signoff/column.toml
+COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+TODAY = $(shell date -u +%Y-%m-%d)
 
-.PHONY: all demo test pytest signoff build clean
+.PHONY: all deps demo test pytest signoff build corners crossings clean
 all: build
 
 include mk/rtl.mk
 
+# ---- BUILD
 build: rtl
 
-demo: build
-	$(SIGNOFF) sim $(CONFIG) func --corner tt --at quiet=0 --at vdda=0.50
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-pytest: build
+# ---- DEMO AND TESTS
+demo: deps build
+	$(SIGNOFF) sim signoff/humwell.toml func --corner tt --at quiet=0 --at vdda=0.50
+
+pytest: deps build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: pytest signoff
+
+# ---- RECORDED SWEEPS (outside CI)
+# every corner of the lock for the figures whose rows name fewer corners
+corners: deps build
+	$(SIGNOFF) sim mk/corners.toml write power thresh --samples 0 --out build/corners || true
+	$(PYTHON) doc/readme_results.py --record build/corners doc/corners.md \
+	    "make corners on commit $(COMMIT), $(TODAY)"
+
+# each block's shortest bench at the crossings of the ranges
+crossings: deps build
+	$(SIGNOFF) sim mk/crossings.toml settle write decide colshare --out build/crossings || true
+	$(PYTHON) doc/readme_results.py --record build/crossings doc/crossings.md \
+	    "make crossings on commit $(COMMIT), $(TODAY)"
 
 clean:
 	rm -rf build

@@ -1,39 +1,236 @@
-humwell design review, second round
-===================================
+humwell design review
+=====================
 
-Cases found by reading the plan and the specification (nothing simulated when they were
-raised). Each case that held for the plan is entered here, with what the project does about it.
-The first round's findings and their tests are in the design review table (docs, "humwell design
-review table").
+This is the project's one review table. It holds every finding of the plan's review (DR1 to
+DR12), of the review of the built column at the typical corner (DR13 to DR30) and the two cases
+of the second reading of the plan (R1, R2). Each line gives the failing case, its severity, the
+fix (or the reason for none), the test or run that covers it, and its status.
 
-1. Request capture and back-pressure
-------------------------------------
+Severity is **high** where the case breaks a binding row of the specification, **medium** where
+it breaks a budget of the plan or a measurement, and **low** otherwise. Status is **shown** where
+the named test or run exists, runs in CI and passes; **open** where it runs and its figure is not
+met yet (the row stands in signoff/pending with its reason); **pending** where the part that
+carries it is not built yet (also in signoff/pending).
 
-The plan said that a start waits while a write runs and that a write request waits for a
-conversion's end, but not when x, quiet, addr and din are taken, nor how the user learns that a
-request is waiting. Two natural readings of one pulse of start give counts 8 and 16 for the same
-stimulus, and a second write request during a conversion could be lost or land at the wrong
-address. A bench that holds its inputs and spaces its requests would pass every row.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28 10
 
-What the project does: hw_sar has a ``ready`` output, high only when a request will be accepted
-at the next rising clock edge. Requests follow a valid/ready rule: a request is accepted at a
-rising edge where it is high and ``ready`` is high; ``x`` and ``quiet`` are captured with an
-accepted ``start``, ``addr`` and ``din`` with an accepted ``we``. When both are high at an
-accepted edge the write wins and the start stays pending at the user. The Icarus bench of the RTL
-changes ``x`` right after an accepted start and requests two writes back to back during a
-conversion, and checks both.
-
-2. Three sigma of an absolute error
------------------------------------
-
-The locked row threshold_error holds mean plus three sigma of each sample's worst absolute
-threshold error to 6 mV. A signed error of zero mean and 2.2 mV sigma misses the requirement
-(6.6 mV at three sigma), yet its magnitude has mean 1.76 mV and sigma 1.33 mV and the row prints
-5.7 mV. A signed figure alone would not do either, since the row has only an upper bound.
-
-What the project does: the locked row stays as it is. thresh also prints each threshold's signed
-error (thresh.e1_mv to thresh.e16_mv), and the project's configuration adds one row for each
-threshold that holds both mean + 3 sigma and mean - 3 sigma of the signed error within +-6 mV
-(rows thresh_signed_1 to thresh_signed_16). In the CI script's run on commit 873f86e, 14 of them
-were met and thresholds 5 and 9 were missed (+6.3 and +7.1 mV), widened by the threshold search's
-own uncertainty in a few samples; both stand in the pending list with that reason.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR1
+     - Single VDDA inverters as DAC and offset drivers put every bottom plate at VDDA in reset,
+       so every conversion reads 16.
+     - high
+     - Active-low GN and OFSN; the logic holds them high in reset.
+     - func converts counts 0 and 1 (func.count_errors) and prints the plates' highest level in
+       reset (func.reset_plate_mv, project row reset_plate); the RTL bench requires rst, xb, gn,
+       ofsn high and ofs low in reset.
+     - shown
+   * - DR2
+     - func read the pattern again after all ones overwrote it.
+     - medium
+     - Ramp, all ones and counts 0..16, then 0xA5C3, single-row reads, its popcount, reads again.
+     - func.read_errors.
+     - shown
+   * - DR3
+     - VCR tied inside the top left thresh nothing to move.
+     - medium
+     - VCR is a port of humwell.
+     - thresh runs on the same top as func.
+     - shown
+   * - DR4
+     - Share under 85% at the low-cap corner with a small unit and a large pair.
+     - high
+     - Cu = 170 fF; share read with the comparator at its decision-phase load.
+     - colshare at every corner (row unit_cap_share), and on the drawn column (row
+       column_share).
+     - shown on the schematic; drawn column see DR25
+   * - DR5
+     - The gate lines' energy was in neither power figure.
+     - medium
+     - The flow loads each output with its line; power prints the interface cells apart.
+     - power.lines_uw; the flow's line power is pending.
+     - pending (flow)
+   * - DR6
+     - C_DACN against an extracted C_COL; a half unit with its midpoint on a bottom plate.
+     - high
+     - Midpoint on the top plates; DACN's wire load copies the extracted COL wiring; project row
+       dac_match.
+     - colshare (dac_match) at every corner.
+     - see DR14 and DR25
+   * - DR7
+     - Pair gain near 1 at a large overdrive; a large latch offset.
+     - high
+     - Long-L current-limited tail, pair of 56 um2 each in moderate inversion.
+     - thresh prints each sample's mean error (thresh.mean_mv); cnoise prints the gain.
+     - shown
+   * - DR8
+     - A free-running clock on 21 flops costs the whole power limit.
+     - high
+     - Clock gating by phase.
+     - power_logic from the routed netlist.
+     - pending (flow)
+   * - DR9
+     - thresh by bisection and full quiet func runs far over the CI aim.
+     - medium
+     - One ngspice run a sample, a search steered by decisions; quiet func converts counts only.
+     - signoff's bench times in CI.
+     - see DR17 and DR22
+   * - DR10
+     - The kit's "sf" section named as slow NMOS, so the slow-NMOS write never ran.
+     - high
+     - Corners named by what they do; write at ss and snfp.
+     - write at ss and snfp in CI (row write_time); write at fnsp 0 C in the crossings run.
+     - shown in CI; crossings recorded in doc/crossings.md
+   * - DR11
+     - thresh moving VCR far leaves COL's reset switch unlike DACN's.
+     - medium
+     - VCR within +-1 count of VSS; the count set by active rows.
+     - thresh refuses a step outside.
+     - shown
+   * - DR12
+     - Settling budgeted at ss only; slow PMOS misses rising edges.
+     - high
+     - Rising edges at slow PMOS cold, falling at slow NMOS cold.
+     - settle at ss and snfp in CI; slow PMOS cold in the crossings run.
+     - shown in CI; crossings recorded in doc/crossings.md
+   * - DR13
+     - At ss and snfp, 0 C, the plate's bias inverter carried 25 nA: 2.8 us of slewing, active
+       plates following COL through a decision, one count wrong at ss.
+     - high
+     - Bias PMOS fingers in the other half's pull-up well (forward-biased while they conduct),
+       low-Vt bias NMOS; two settling cycles before the first trial.
+     - settle at ss and snfp with 0xA5C3 and 0xFFFE (project rows plate_settle, plate_zero);
+       func at every corner in both modes; decide with the real column.
+     - see signoff/pending
+   * - DR14
+     - DAC, offset and write-driver PMOS with their wells on gate lines: 4.6 uA and plates
+       0.065% low at ff, GN edges coupled into the plates.
+     - high
+     - NMOS switches gated at VDD from VDDA and to VSS; no n-well on a gate line. The offset
+       gets its own complementary line OFS.
+     - dac_match at every corner; power at ff in the corners run.
+     - see signoff/pending
+   * - DR15
+     - After the VDDA ramp every bit sat at its metastable point; the figure was set by the
+       bench's kick currents.
+     - high
+     - The logic writes 0 into every bit at reset release (all WL for two cycles), then raises
+       ready; no kicks in any bench.
+     - func.startup_faults at every corner after a ramp; the RTL bench checks the power-on write
+       and a slip that drops it.
+     - see signoff/pending
+   * - DR16
+     - colshare's AC test on VDDA read driver gain and a comparator pole, not capacitance.
+     - medium
+     - Settled large-signal steps of every plate and DAC group.
+     - colshare at every corner.
+     - see signoff/pending
+   * - DR17
+     - thresh assumed a slope of 10 V/V (5.5 in the runs); 8 mV brackets.
+     - high
+     - A search steered by decisions, brackets of 0.5 mV or less, the worse edge reported, a
+       wider bracket fails the sample.
+     - thresh; one sample run twice.
+     - see signoff/pending
+   * - DR18
+     - Decisions contradicted the pair's own figure in several samples.
+     - high
+     - Cause traced with the latch nodes saved; completion only on a resolved latch.
+     - decide; thresh.crossed at 0 (project row thresh_crossed).
+     - see signoff/pending
+   * - DR19
+     - A gate-level estimate of the first hw_sar gave 0.91 uW.
+     - high
+     - At most about 8 flop-clocks a cycle.
+     - power_logic from the routed netlist.
+     - pending (flow)
+   * - DR20
+     - The bench tops compared counts with ``!=``, so an unknown count counted no error.
+     - medium
+     - Case inequality ``!==`` in every top.
+     - benches/sv tops; the RTL bench.
+     - shown
+   * - DR21
+     - cnoise ran at 0.2 V common mode only; the triode tail at 0.42 V was never shown.
+     - medium
+     - cnoise at the lowest and highest input common mode, the worse printed.
+     - cnoise at every corner.
+     - see signoff/pending
+   * - DR22
+     - A whole sign-off run took about 335 core-minutes.
+     - medium
+     - The new thresh search; rows at extra corners moved to ``make corners``.
+     - CI's time.
+     - see signoff/pending
+   * - DR23
+     - pytest judged the logic's lock figures; slips were text replacements.
+     - medium
+     - The logic bench becomes a command bench with [[fault]] patches.
+     - signoff's logic rows and faults.
+     - pending (logic bench)
+   * - DR24
+     - Printed figures that no row judged.
+     - medium
+     - A project row for each.
+     - rows write_others, power_count, func_excursion, reset_plate, thresh_width,
+       thresh_crossed.
+     - shown where met; see signoff/pending
+   * - DR25
+     - X-to-COL coupling of 0.1 fF follows VDD and has no counterpart on DACN; the half unit's
+       bottom plate faces down.
+     - high
+     - Coupling at most 0.05 fF a row, a VSS plane under that plate, dummies at the ends.
+     - colshare and dac_match on the extracted column.
+     - pending (layout)
+   * - DR26
+     - The plate fix strengthened only the rising edge; a weight-0 plate kicked by 0.32 V floats
+       through a decision.
+     - high
+     - Low-Vt bias NMOS, 8 um at l 0.5.
+     - settle with 0xFFFE and 0xA5C3 at ss and snfp (zero_us, zero_end_mv).
+     - see signoff/pending
+   * - DR27
+     - A 12 um forward-biased bias PMOS costs 13 nA a stored 1 at tt and 15 fF on b1.
+     - medium
+     - Six 1 um fingers inside the other half's pull-up well.
+     - power at tt; write at fnsp 0 C (crossings).
+     - see signoff/pending
+   * - DR28
+     - The logic budget did not add up.
+     - medium
+     - Logic with lines 0.55 uW, comparator 0.15 uW.
+     - power_logic; total_power_uw.
+     - pending (flow)
+   * - DR29
+     - A completion gate on OH or OL conducts once the tail is cut.
+     - high
+     - OH and OL on NMOS gates only; the difference sensed by an NMOS gated by one output with
+       its source on the other.
+     - decide's energy a decision; power.
+     - see signoff/pending
+   * - DR30
+     - DEC valid half a cycle after CLKC falls is the very edge that keeps it.
+     - medium
+     - A settling bound measured by decide and used in the SDC.
+     - decide prints t_dec_ns; the flow's slack_slow.
+     - pending (flow)
+   * - R1
+     - Request capture and back-pressure were undefined: one pulse of start could give 8 or 16.
+     - medium
+     - A ready output and a valid/ready rule; x and quiet captured with an accepted start, addr
+       and din with an accepted we; a write wins over a start on the same edge.
+     - The RTL bench changes x after acceptance and queues two writes in a conversion.
+     - shown
+   * - R2
+     - Three sigma of an absolute error misses a zero-mean spread of either sign.
+     - medium
+     - Project rows thresh_signed_1 to thresh_signed_16 hold mean +- 3 sigma of each signed
+       error within +-6 mV.
+     - thresh, 25 samples.
+     - see signoff/pending

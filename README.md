@@ -45,7 +45,7 @@ Figures on the schematic (no layout is drawn yet), with estimated wire loads and
 from signoff's specification table of the run named below. Rows that are not met, and parts not
 built yet, stand in signoff/pending with their reasons. Stretch rows gate nothing.
 
-<!-- results: made by docs/readme_results.py from a sign-off run's table; do not edit by hand -->
+<!-- results: made by doc/readme_results.py from a sign-off run's table; do not edit by hand -->
 
 Run: .ci/run (pytest, then signoff run signoff/humwell.toml) on a clean clone of commit 873f86e, 2026-12-24, schematic netlists; verdict FAIL only because threshold_error, thresh_signed_5 and thresh_signed_9 were not yet on the pending list (added after this run, with no circuit change).
 
