@@ -10,13 +10,12 @@ import klayout.db as db
 PULL_UP = dict(model="pfet_01v8", w=1.0, l=0.25, nf=1)
 PULL_DOWN = dict(model="nfet_01v8", w=2.0, l=0.5, nf=1)
 ACCESS = dict(model="nfet_01v8", w=0.42, l=0.15, nf=1)
-BIAS_P = dict(model="pfet_01v8", w=12.0, l=0.15, nf=12)
-BIAS_N = dict(model="nfet_01v8", w=16.0, l=0.5, nf=4)
+BIAS_P = dict(model="pfet_01v8", w=6.0, l=0.15, nf=6)  # drawn in the other half's pull-up well
+BIAS_N = dict(model="nfet_01v8_lvt", w=8.0, l=0.5, nf=2)
 ROW_SWITCH = dict(model="nfet_01v8", w=0.42, l=0.15, nf=1)
 COLUMN_RESET = dict(model="nfet_01v8", w=0.42, l=2.0, nf=1)
 MID_RESET = dict(model="nfet_01v8", w=0.42, l=2.0, nf=1)
-OFFSET_P = dict(model="pfet_01v8", w=4.0, l=0.15, nf=4)
-OFFSET_N = dict(model="nfet_01v8", w=0.42, l=0.15, nf=1)
+OFFSET = dict(model="nfet_01v8", w=0.42, l=0.15, nf=1)  # both offset switches
 UNIT = 9.07  # cap_mim_m3_1 w = l
 
 ROWS = 16
@@ -58,8 +57,8 @@ class Drawing:
         return self.layout.create_cell(name)
 
     def box(self, cell, layer, x0, y0, x1, y1):
-        box = db.Box(round(min(x0, x1) * 1000), round(min(y0, y1) * 1000),
-                     round(max(x0, x1) * 1000), round(max(y0, y1) * 1000))
+        grid = lambda v: 5 * round(v * 200)  # 5 nm manufacturing grid
+        box = db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1)))
         cell.shapes(self.index[layer]).insert(box)
 
     def label(self, cell, layer, text, x, y):
@@ -225,16 +224,18 @@ def half_plan():
     plan["xb_y"] = plan["plate_y"] + 0.505
     plan["tap_mcon_y"] = pull_up_y + 0.11
     plan["pull_up_vdda_y"] = plan["xb_y"] + 0.6
-    trunk_x = pull_up_x + END + CONTACT / 2
-    bias_p_x = trunk_x - 2 * END - CONTACT / 2 - GATE_SPACE - BIAS_P["l"] / 2 + END
-    bias_p_x = trunk_x - (END + CONTACT + GATE_SPACE + BIAS_P["l"] / 2)
+    well_top = PITCH - 0.64
     finger = BIAS_P["w"] / BIAS_P["nf"]
-    plan["bias_p"] = (bias_p_x, PITCH - 0.5 - finger)
+    plan["bias_p"] = (pull_up_x, well_top - 0.18 - finger)
+    plan["well_top"] = well_top
+    plan["obias_y"] = well_top - 0.18 - finger / 2
+    plan["bias_y"] = plan["pull_up_vdda_y"] + 0.3
     bias_p_width = 2 * END + CONTACT + BIAS_P["nf"] * (BIAS_P["l"] + 2 * GATE_SPACE + CONTACT)
     bias_n_width = 2 * END + CONTACT + BIAS_N["nf"] * (BIAS_N["l"] + 2 * GATE_SPACE + CONTACT)
-    center = max(bias_n_x + bias_n_width + 0.7, bias_p_x + bias_p_width + 0.2)
+    well_right = max(plan["well_tap_x"] + 0.205, pull_up_x + bias_p_width) + 0.18
+    plan["well_right"] = well_right
+    center = max(bias_n_x + bias_n_width + 0.7, well_right + 0.34 + 0.6, 5.9)
     plan["center"] = round(center * 10 + 0.499) / 10
-    plan["vdda_x"] = gate_x + PULL_UP["l"] / 2 + GATE_SPACE + CONTACT / 2
     plan["bl_x"] = 0.3
     plan["riser_x"] = 0.8
     return plan
@@ -255,9 +256,11 @@ def draw_half(drawing):
     # rails and taps
     drawing.tap_strip(cell, "ptap", 0.0, CENTER, 0.0)
     bias_p_x, bias_p_y = p["bias_p"]
-    drawing.tap_strip(cell, "ntap", bias_p_x, CENTER, PITCH)
-    box("met1", 0.0, PITCH - 0.17, bias_p_x, PITCH + 0.17)
-    box("nwell", bias_p_x - 0.18, bias_p_y - 0.18, CENTER + 0.18, PITCH + 0.385)
+    box("met1", 0.0, PITCH - 0.17, CENTER, PITCH + 0.17)
+    box("li", bias_p_x, PITCH - 0.085, CENTER, PITCH + 0.085)
+    for k in range(int((CENTER - bias_p_x - 0.6) // 0.48) + 1):
+        xc = bias_p_x + 0.335 + k * 0.48
+        box("mcon", xc - 0.085, PITCH - 0.085, xc + 0.085, PITCH + 0.085)
 
     # pull-down and pull-up share one gate line
     gate_x = p["gate_x"]
@@ -278,22 +281,22 @@ def draw_half(drawing):
     drawing.gate_contact(cell, wl_x, p["wl_y"])
     drawing.mcon(cell, wl_x, p["wl_y"])
 
-    # bias inverter
+    # bias NMOS, and the other half's bias PMOS in this half's pull-up well: its gate is IN
+    # (the pull-up's gate line, carried on), its drain OBIAS and its body BIAS
     bias_n = drawing.mos(cell, *p["bias_n"], BIAS_N)
-    bias_p = drawing.mos(cell, bias_p_x, bias_p_y, BIAS_P, side="down")
+    bias_p = drawing.mos(cell, bias_p_x, bias_p_y, BIAS_P, pads=(), side="down")
+    box("poly", gate_x - PULL_UP["l"] / 2, pull_up["y1"], gate_x + PULL_UP["l"] / 2, bias_p_y - PAD_GAP - 0.1)
 
     # sources to the rails
     for c in pull_down["columns"][1:] + bias_n["columns"][0::2]:
         box("li", c - 0.085, 0.0, c + 0.085, pull_down["li1"] if c in pull_down["columns"] else bias_n["li1"])
-    for c in bias_p["columns"][0::2]:
-        box("li", c - 0.085, bias_p["li0"], c + 0.085, PITCH)
 
-    # OUT trunk: access, pull-down, pull-up and both bias gates
+    # OUT trunk: access, pull-down, pull-up and the bias NMOS gate
     trunk_low = access["columns"][1] - 0.085
     trunk_high = pull_up["columns"][0] + 0.085
     trunk_left = pull_up["columns"][0] - 0.085
     box("li", trunk_low, pull_down["li0"], trunk_high, access["li1"])
-    box("li", trunk_left, access["li1"] - 0.01, trunk_high, bias_p["pads"][0][1] + 0.085)
+    box("li", trunk_left, access["li1"] - 0.01, trunk_high, pull_up["li1"])
     gx, gy = bias_n["pads"][0]
     box("li", trunk_left, gy - 0.085, gx, gy + 0.085)
     drawing.mcon(cell, pull_down["columns"][0], p["out_y"])
@@ -313,20 +316,29 @@ def draw_half(drawing):
     box("met1", 0.0, p["x_y"] - 0.13, CENTER, p["x_y"] + 0.13)
     box("met1", 0.0, p["xb_y"] - 0.13, CENTER, p["xb_y"] + 0.13)
 
-    # BIAS: bias drains, well tap, strap
+    # BIAS: bias NMOS drains, well tap, strap and its stub towards the centre
     well_x = p["well_tap_x"]
     drawing.tap_column(cell, "ntap", well_x, pull_up["y0"], pull_up["y1"])
-    box("nwell", pull_up["x0"] - 0.18, pull_up["y0"] - 0.18, well_x + 0.205 + 0.18, pull_up["y1"] + 0.18)
+    box("nwell", pull_up["x0"] - 0.18, pull_up["y0"] - 0.18, p["well_right"], p["well_top"])
     drawing.mcon(cell, well_x, p["tap_mcon_y"])
     drawing.via(cell, p["bias_x"], p["tap_mcon_y"])
-    for device, y in ((bias_n, p["bias_n_bar"]), (bias_p, bias_p["y0"] + (bias_p["y1"] - bias_p["y0"]) / 2)):
-        drains = device["columns"][1::2]
-        for c in drains:
-            drawing.mcon(cell, c, y)
-        box("met1", min(drains[0], p["bias_x"]) - 0.16, y - 0.13, drains[-1] + 0.145, y + 0.13)
-        drawing.via(cell, p["bias_x"], y)
-    box("met2", p["bias_x"] - 0.15, p["bias_n_bar"], p["bias_x"] + 0.15,
-        bias_p["y0"] + (bias_p["y1"] - bias_p["y0"]) / 2)
+    drains = bias_n["columns"][1::2]
+    for c in drains:
+        drawing.mcon(cell, c, p["bias_n_bar"])
+    box("met1", min(drains[0], p["bias_x"]) - 0.16, p["bias_n_bar"] - 0.13, drains[-1] + 0.145, p["bias_n_bar"] + 0.13)
+    drawing.via(cell, p["bias_x"], p["bias_n_bar"])
+    box("met2", p["bias_x"] - 0.15, p["bias_n_bar"], p["bias_x"] + 0.15, p["bias_y"])
+    drawing.via(cell, p["bias_x"], p["bias_y"])
+    box("met1", p["bias_x"], p["bias_y"] - 0.13, CENTER - JUMP_OUT + 0.16, p["bias_y"] + 0.13)
+
+    # OBIAS: the other half's bias PMOS drains, to the centre; its sources up to VDDA
+    obias_y = p["obias_y"]
+    drains = bias_p["columns"][1::2]
+    for c in drains:
+        drawing.mcon(cell, c, obias_y)
+    box("met1", drains[0] - 0.145, obias_y - 0.13, CENTER - JUMP_IN + 0.16, obias_y + 0.13)
+    for c in bias_p["columns"][0::2]:
+        box("li", c - 0.085, bias_p["li0"], c + 0.085, PITCH)
 
     # pull-up source to VDDA
     vdda_x = pull_up["columns"][1]
@@ -342,6 +354,7 @@ def draw_half(drawing):
     drawing.label(cell, "met1", "IN", CENTER - JUMP_IN, p["in_y"])
     drawing.label(cell, "met1", "OUT", CENTER - JUMP_OUT, p["out_y"])
     drawing.label(cell, "met2", "BIAS", p["bias_x"], p["bias_n_bar"] + 1.0)
+    drawing.label(cell, "met1", "OBIAS", CENTER - JUMP_IN, obias_y)
     drawing.label(cell, "met1", "VDDA", 0.1, PITCH)
     drawing.label(cell, "met1", "VSS", 0.1, 0.0)
     return cell
@@ -352,7 +365,7 @@ CAP_X = 1.2
 CAP_Y = (PITCH - UNIT) / 2
 TAB_Y = PLAN["plate_y"]
 STRIP = 0.4  # COL and MID spines
-SPINE = CAP_X + UNIT + 0.14 + 1.8
+SPINE = WIDTH + 1.5  # clear of BLB
 
 
 def draw_unit(drawing, cell, y, flip=False, tab_via2=True, tab_via3=False):
@@ -418,6 +431,14 @@ def draw_bit(drawing, half):
     drawing.wire(cell, "met2", [(a_out, p["out_y"]), (a_out, middle), (b_in, middle), (b_in, p["in_y"])], 0.3)
     drawing.wire(cell, "met2", [(b_out, p["out_y"]), (b_out, above), (a_in, above), (a_in, p["in_y"])], 0.3)
 
+    # wells: BIAS of each half to the other half's OBIAS
+    middle = (p["bias_y"] + p["obias_y"]) / 2
+    above = p["obias_y"] + 0.55
+    for x, y in ((a_out, p["bias_y"]), (b_in, p["obias_y"]), (b_out, p["bias_y"]), (a_in, p["obias_y"])):
+        drawing.via(cell, x, y)
+    drawing.wire(cell, "met2", [(a_out, p["bias_y"]), (a_out, middle), (b_in, middle), (b_in, p["obias_y"])], 0.3)
+    drawing.wire(cell, "met2", [(b_out, p["bias_y"]), (b_out, above), (a_in, above), (a_in, p["obias_y"])], 0.3)
+
     draw_unit(drawing, cell, 0.0)
     return cell
 
@@ -439,7 +460,7 @@ def draw_column(drawing, bit):
     cell = drawing.cell("hw_column")
     p = PLAN
     box = lambda layer, *c: drawing.box(cell, layer, *c)
-    vss_x, vdda_x = -1.0, WIDTH + 1.0
+    vss_x, vdda_x = -1.0, SPINE + 1.5
     top = ROWS * PITCH
 
     # bits, mirrored in pairs so that they share rails
@@ -518,40 +539,30 @@ def draw_column(drawing, bit):
     drawing.tap_strip(cell, "ptap", 0.0, WIDTH, high)
     box("met1", vss_x - 0.2, high - 0.17, 0.0, high + 0.17)
     drawing.via(cell, vss_x, high)
-    pull_down = drawing.mos(cell, 1.3, high + 0.5, OFFSET_N)
-    drain, source = pull_down["columns"]
-    box("li", source - 0.085, high, source + 0.085, pull_down["li1"])
-    drawing.mcon(cell, drain, high + 0.71)
-    drawing.via(cell, 0.8, high + 0.71)
-    box("met1", 0.8, high + 0.58, drain, high + 0.84)
-    box("met2", 0.65, high + 0.71, 0.95, ofsb_tab)
+    # VSS, OFSN, OFSB, OFS, VDDA in one diffusion
+    drive = drawing.mos(cell, 1.6, high + 0.9, dict(OFFSET, nf=2, w=2 * OFFSET["w"]), bar=False)
+    vss, ofsb, vdda = drive["columns"]
+    ofsn_x, ofsn_y = drive["pads"][0]
+    g = drive["gates"][1]
+    pad1 = drive["y0"] - PAD_GAP
+    box("poly", g - 0.135, pad1 - PAD, g + 0.135, pad1)
+    box("poly", g - OFFSET["l"] / 2, pad1, g + OFFSET["l"] / 2, drive["y0"])
+    ofs_y = pad1 - PAD / 2
+    drawing.gate_contact(cell, g, ofs_y)
+    drawing.mcon(cell, g, ofs_y)
+    drawing.mcon(cell, ofsn_x, ofsn_y)
+    box("met1", 0.0, ofs_y - 0.13, g + 0.145, ofs_y + 0.13)
+    box("met1", 0.0, ofsn_y - 0.13, ofsn_x + 0.145, ofsn_y + 0.13)
+    box("li", vss - 0.085, high, vss + 0.085, drive["li1"])
+    middle = (drive["y0"] + drive["y1"]) / 2
+    drawing.mcon(cell, ofsb, middle)
+    box("met1", 0.8, middle - 0.13, ofsb, middle + 0.13)
+    drawing.via(cell, 0.8, middle)
+    box("met2", 0.65, middle, 0.95, ofsb_tab)
     drawing.via(cell, 0.8, ofsb_tab)
-
-    pull_up = drawing.mos(cell, 3.5, high + 2.0, OFFSET_P)
-    well_x = pull_up["x1"] + 0.3 + 0.205
-    drawing.tap_column(cell, "ntap", well_x, pull_up["y0"], pull_up["y1"])
-    box("nwell", pull_up["x0"] - 0.18, pull_up["y0"] - 0.18, well_x + 0.385, pull_up["y1"] + 0.18)
-    ofsn_y = pull_down["pads"][0][1]
-    drawing.mcon(cell, pull_down["pads"][0][0], ofsn_y)
-    box("met1", 0.0, ofsn_y - 0.13, well_x + 0.145, ofsn_y + 0.13)
-    gx, gy = pull_up["pads"][0]
-    box("li", gx, gy - 0.085, well_x + 0.085, gy + 0.085)
-    box("li", well_x - 0.085, ofsn_y - 0.085, well_x + 0.085, gy + 0.085)
-    drawing.mcon(cell, well_x, ofsn_y)
-    bar = pull_up["y0"] + 0.5
-    drains = pull_up["columns"][1::2]
-    for c in drains:
-        drawing.mcon(cell, c, bar)
-    box("met1", 0.8, bar - 0.13, drains[-1] + 0.145, bar + 0.13)
-    drawing.via(cell, 0.8, bar)
-    sources = pull_up["columns"][0::2]
-    vdda_y = pull_up["li0"] - 0.17 - 0.085
-    for c in sources:
-        box("li", c - 0.085, vdda_y - 0.085, c + 0.085, pull_up["li1"])
-    box("li", sources[0] - 0.085, vdda_y - 0.085, sources[-1] + 0.085, vdda_y + 0.085)
-    drawing.mcon(cell, sources[-1], vdda_y)
-    box("met1", sources[-1], vdda_y - 0.13, vdda_x + 0.2, vdda_y + 0.13)
-    drawing.via(cell, vdda_x, vdda_y)
+    drawing.mcon(cell, vdda, middle)
+    box("met1", vdda, middle - 0.13, vdda_x + 0.2, middle + 0.13)
+    drawing.via(cell, vdda_x, middle)
 
     # PORTS
     for row in range(ROWS):
@@ -564,6 +575,7 @@ def draw_column(drawing, bit):
     drawing.label(cell, "met2", "BL", p["bl_x"], 1.0)
     drawing.label(cell, "met2", "BLB", WIDTH - p["bl_x"], 1.0)
     drawing.label(cell, "met1", "RST", 0.1, rst_y)
+    drawing.label(cell, "met1", "OFS", 0.1, ofs_y)
     drawing.label(cell, "met1", "OFSN", 0.1, ofsn_y)
     drawing.label(cell, "met1", "VCR", 0.1, vcr_y)
     drawing.label(cell, "met4", "COL", SPINE, PITCH)
