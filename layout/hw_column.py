@@ -40,7 +40,6 @@ END = 0.06  # diff beyond the last contact
 ENDCAP = 0.13
 PAD = 0.33  # poly pad height around a gate contact
 PAD_GAP = 0.16  # licon.9 with psdm.5a: 0.235 um from a poly contact to p diffusion
-HALF_ROUTE = 0.15
 
 
 class Drawing:
