@@ -23,8 +23,9 @@ demo: deps build
 pytest: deps build
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs whole; the target fails if any of them failed
 signoff: build
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -1,14 +1,5 @@
-* sar_func: the mixed-signal harness of the func bench (bench-only): hw_sar with its user
-* (func_top, benches/sv/func_top.sv) in d_cosim with Icarus, and its interface cells.
-* The deck includes it, drives clk, ties VDDL to {vdd} through its own source, connects the
-* lines to humwell and dec from it. Build first: make rtl (build/rtl/func_top.vvp).
-* The bench's outputs, 0 or 1 V: count_err7..count_err0 (wrong counts of 0..16),
-* read_err7..read_err0 (wrong single-row reads and the all-rows count of 0xA5C3, fast mode
-* only), fin (high once all is done), conv (high while a conversion runs), pat (high from the
-* pattern's first write on). Cycles, with the clock low over its first half period (rising
-* edge n at (n - 1/2) T): rst_n low until edge 4, writes accepted from edge 5 every 4 edges,
-* the first conversion at edge 69, one every 9 edges; fin rises at edge 582 in fast mode
-* (quiet = 0) and at edge 221 in quiet mode: stop at 582 T and 221 T.
+* sar_func: harness of the func bench, hw_sar and func_top in d_cosim with the interface cells
+* Outputs at 0 or 1 V: count_err7..0, read_err7..0, fin, conv, pat. Build first: make rtl.
 
 .include sar_lines.spice
 
@@ -24,7 +15,8 @@ ahw_func_top [ hwd_clk hwd_quiet hwd_dec ] [ hwd_wl15 hwd_wl14 hwd_wl13 hwd_wl12
 + hwd_count_err0 hwd_read_err7 hwd_read_err6 hwd_read_err5 hwd_read_err4 hwd_read_err3
 + hwd_read_err2 hwd_read_err1 hwd_read_err0 hwd_fin hwd_conv hwd_pat ] hw_func_top
 
-* ---- the bench's own outputs: 0 or 1 V, not the IP's lines
+* ---- BENCH OUTPUTS
+* 0 or 1 V, not the IP's lines
 .model hw_bench_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15
 + t_rise=100e-12 t_fall=100e-12
 ahw_bench [ hwd_count_err7 hwd_count_err6 hwd_count_err5 hwd_count_err4 hwd_count_err3

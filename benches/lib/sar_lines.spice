@@ -1,39 +1,21 @@
-* sar_lines: the interface cells between hw_sar (in d_cosim) and the analog top.
-* A part of the mixed-signal harness, bench-only: sar_func.spice, sar_power.spice and
-* sar_thresh.spice include it; a deck includes one of those, never this file alone.
-*
-* Nodes it uses from the deck: clk (the deck's clock, analog), dec (the comparator's output,
-* analog), VDDL (the interface cells' own supply: the deck ties it to {vdd} through a source of
-* its own, so that the lines' power can be printed apart), VSS; parameters vdd and quiet.
-* Nodes it drives for the analog top, named as humwell's ports (buses high index first):
-* wl15..wl0 x15..x0 xb15..xb0 rst ofsn gn4..gn0 clkc qen wen dout.
-* Digital nodes (hwd_*) carry d_cosim's vectors; hwa_* are the kit cells' inputs.
-*
-* Every line leaves the logic through a kit sky130_fd_sc_hd cell at transistor level on VDDL
-* (the plan, section Block diagram): the dac_bridge before it stands for the logic's internal
-* gate that drives the cell's input (100 ps edges; it gives the inverted level, since the
-* output cell is an inverter), the cell drives the line with a real edge and a real output
-* resistance. Inverters rather than buffers: the kit's buf_2 has six transistors and
-* inv_1 two, and the interface cells were most of the devices of a whole-column run (func at
-* tt took half the time with inverters). Sizes by load (the plan, section Blocks):
-*   X, XB      one small NMOS switch gate and its wire a line: inv_1
-*   WL         two access gates: inv_1
-*   RST        three long-L reset gates (about 25 fF with wire): inv_1
-*   GN4, GN3   the 8- and 4-unit groups' drivers: 40 um of PMOS gate each with its n-well on
-*              the line, about 41 fF: inv_2
-*   GN2..GN0   20, 10 and 8 um of PMOS at most: inv_1
-*   CLKC       the comparator's tail and reset gates: inv_2
-*   OFSN, QEN, WEN, DOUT: an inverter or a few switch gates each: inv_1
+* sar_lines: kit interface cells between hw_sar in d_cosim and the analog top, on their own VDDL
+* Each line leaves the logic through a kit inverter at transistor level, so that every analog
+* input sees a real edge and a real drive; the dac_bridge before it gives the inverted level.
+* Inverters rather than buffers halved a whole-column run's time. Sizes by load:
+*   X, XB, WL, RST, OFS, OFSN, QEN, WEN, DOUT, GN2..GN0   inv_1
+*   GN4, GN3, CLKC                                         inv_2
 .model hw_line_bridge dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1e-15
 + t_rise=100e-12 t_fall=100e-12
 .model hw_in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10e-12 fall_delay=10e-12
 
-* ---- inputs of the logic: [clk quiet dec]
+* ---- LOGIC INPUTS
+* [clk quiet dec]
 ahw_in [clk hwa_quiet hwa_dec] [hwd_clk hwd_quiet hwd_dec] hw_in_bridge
 vhw_quiet hwa_quiet VSS {quiet*vdd}
 xhw_dec dec VSS VSS VDDL VDDL hwa_dec sky130_fd_sc_hd__buf_1
 
-* ---- the lines: d_cosim's outputs, in the order of the tops' ports
+* ---- LINES
+* d_cosim's outputs, in the order of the tops' ports
 ahw_lines [ hwd_wl15 hwd_wl14 hwd_wl13 hwd_wl12 hwd_wl11 hwd_wl10 hwd_wl9 hwd_wl8 hwd_wl7
 + hwd_wl6 hwd_wl5 hwd_wl4 hwd_wl3 hwd_wl2 hwd_wl1 hwd_wl0 hwd_x15 hwd_x14 hwd_x13 hwd_x12
 + hwd_x11 hwd_x10 hwd_x9 hwd_x8 hwd_x7 hwd_x6 hwd_x5 hwd_x4 hwd_x3 hwd_x2 hwd_x1 hwd_x0 hwd_xb15

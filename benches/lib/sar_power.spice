@@ -1,13 +1,5 @@
-* sar_power: the mixed-signal harness of the power bench (bench-only): hw_sar with its user
-* (power_top, benches/sv/power_top.sv) in d_cosim with Icarus, and its interface cells.
-* The deck includes it, drives clk, ties VDDL to {vdd} through its own source, connects the
-* lines to humwell and dec from it. Build first: make rtl (build/rtl/power_top.vvp).
-* The bench's outputs, 0 or 1 V: count_err7..count_err0 (wrong counts of the workload, or a
-* start not accepted on its edge), pwin (high over exactly the 40 cycles of the four
-* conversions at 100 kS/s), fin. Cycles, with the clock low over its first half period
-* (rising edge n at (n - 1/2) T): the pattern written from edge 5, conversions accepted at
-* edges 69, 79, 89, 99; pwin from edge 69 to edge 109 (68.5 to 108.5 us at 1 MHz); fin at
-* edge 109: stop at 109 T.
+* sar_power: harness of the power bench, hw_sar and power_top in d_cosim with the interface cells
+* Outputs at 0 or 1 V: count_err7..0, pwin (the 40 cycles of the workload), fin. Build first: make rtl.
 
 .include sar_lines.spice
 
@@ -22,7 +14,8 @@ ahw_power_top [ hwd_clk hwd_quiet hwd_dec ] [ hwd_wl15 hwd_wl14 hwd_wl13 hwd_wl1
 + hwd_count_err6 hwd_count_err5 hwd_count_err4 hwd_count_err3 hwd_count_err2 hwd_count_err1
 + hwd_count_err0 hwd_pwin hwd_fin ] hw_power_top
 
-* ---- the bench's own outputs: 0 or 1 V, not the IP's lines
+* ---- BENCH OUTPUTS
+* 0 or 1 V, not the IP's lines
 .model hw_bench_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15
 + t_rise=100e-12 t_fall=100e-12
 ahw_bench [ hwd_count_err7 hwd_count_err6 hwd_count_err5 hwd_count_err4 hwd_count_err3

@@ -1,19 +1,4 @@
-// func_top: the user of the func bench (bench-only), around hw_sar, for d_cosim in ngspice.
-//
-// One input vector [clk quiet dec], one output vector: the IP's lines (wl, xr, xb, rst, ofsn,
-// gn, clkc, qen, wen, dout; buses high bit first), then the bench's own outputs.
-// Sequence (the plan, section Benches, func; the design review, DR2):
-//   1. rst_n low over the first RESET_CYCLES rising edges, while the array supply ramps;
-//   2. all ones written (16 writes), counts 0..16 converted (x = 2^n - 1, expect n);
-//      each wrong count adds one to count_err;
-//   3. only in fast mode (quiet = 0): the pattern 0xA5C3 written (bit i into row i), each
-//      bit read as a single-row count (x = 1 << i, expect w_i), all rows converted (expect
-//      8, its popcount), each bit read again; each wrong read (the all-rows count too)
-//      adds one to read_err;
-//   4. fin high, for good.
-// Markers for the deck's windows: conv is high while a conversion runs (from its accepting
-// edge to the edge after its cycle 7), pat from the pattern's first write on.
-// Both error counts saturate at 255.
+// Bench-only user of hw_sar for the func bench: all ones and every count, then 0xA5C3 read back.
 
 `timescale 1ns / 1ps
 

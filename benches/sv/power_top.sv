@@ -1,14 +1,4 @@
-// power_top: the user of the power bench (bench-only), around hw_sar, for d_cosim in ngspice.
-//
-// One input vector [clk quiet dec], one output vector: the IP's lines (as func_top), then
-// count_err[7:0], pwin, fin.
-// Sequence (the plan, section Budgets, power workload): rst_n low over the first
-// RESET_CYCLES rising edges; the pattern 0xA5C3 written (bit i into row i); then four
-// conversions at 100 kS/s in fast mode, one start accepted every 10 rising edges, with 4, 8,
-// 12 and 16 rows active (x = 0x000F, 0x00FF, 0x0FFF, 0xFFFF; counts 2, 4, 6, 8). pwin is high
-// over exactly those 40 cycles: it rises at the first conversion's accepting edge and falls
-// 40 rising edges later, when fin rises. Each wrong count, or a start not accepted on its
-// edge, adds one to count_err (saturating at 255).
+// Bench-only user of hw_sar for the power bench: 0xA5C3 and four back-to-back conversions.
 
 `timescale 1ns / 1ps
 

@@ -1,13 +1,4 @@
-// sar_user: hw_sar with a bench-only user around it (not product code).
-//
-// The tops of the mixed-signal benches (func_top, power_top, thresh_top) instantiate it and
-// call its tasks; they play the user of the IP: rst_n, start, x, we, addr, din driven at
-// rising edges by the valid/ready rule, count, done and ready read at rising edges. The
-// clock, quiet and dec come from the analog deck through d_cosim.
-//
-// Edges are counted from t = 0: edge_n is the index of the rising edge just seen (the first
-// rising edge of the deck's clock is edge 1). All waiting goes through tick(), so edge_n is
-// exact.
+// Bench-only user around hw_sar: requests at rising edges by the valid/ready rule.
 
 `timescale 1ns / 1ps
 

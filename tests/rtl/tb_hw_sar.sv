@@ -1,15 +1,4 @@
-// tb_hw_sar: Icarus bench of hw_sar alone (self-checking; bench-only code).
-//
-// Around the logic: an array model written only through wl/wen/dout, and an ideal
-// comparator that decides at each falling clkc edge dec = (n >= D), with n from the rows
-// whose xr is high and the array's weights, and D decoded from gn. Beside it, a reference
-// model written independently by cycle number (the plan, section Conversion) predicts every
-// output level in each half cycle; the bench compares all outputs at the middle of each half
-// cycle, checks that every line moves only at a clock edge, and that xr/xb of a row are never
-// high together and one edge apart.
-//
-// It prints "failures = N" and "unknown_outputs = N" (outputs X or Z after reset), and
-// "checks = N" (comparisons made); it ends with $fatal when either count is not zero.
+// Self-checking Icarus bench of hw_sar against a reference model written by cycle number.
 
 `timescale 1ns / 1ps
 

@@ -1,11 +1,4 @@
-// tb_tops: Icarus bench of the three bench-only tops of the d_cosim harness (bench-only code).
-//
-// Each top meets an ideal stand-in of the analog column: an array written only through
-// wl/wen/dout, and a comparator deciding dec = (n >= D) at each falling clkc edge, n from the
-// rows whose xr is high and D decoded from gn. The bench counts rising edges from t = 0 as the
-// deck will (the clock is low for the first half period, so edge n is at (n - 1/2) T), and
-// prints the edge at which each top's fin rises, its error counts, the power window and the
-// thresh schedule. The cycle counts are the deck's stop times; tests/test_rtl.py holds them.
+// Icarus bench of the d_cosim tops against an ideal column; prints the schedules the decks use.
 
 `timescale 1ns / 1ps
 

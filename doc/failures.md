@@ -22,8 +22,7 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
    plate is charged by the bias PMOS and pulled back by the bias NMOS, both weak at 0 C and
    0.45 V; the plates storing 0 are kicked up by COL's rise through their unit. Partly fixed:
    12 PMOS fingers and a 16 um NMOS give 3.5 us at ss and 1.7 us at snfp, 0.17-0.25 us at tt and
-   fnsp. **Still open** against the plan's settling budget (0.2 mV in half a cycle at the slow
-   corners): listed in signoff/pending as `settling`. A bias PMOS with its body on its own gate
+   fnsp. Still open then; fixed by failure 33. A bias PMOS with its body on its own gate
    (forward-biased while it conducts) reached 1.08 us at ss with the earlier sizes, at a cost
    of 42.8 nW array static power (budget 50 nW); not adopted yet.
 5. **Bitline droop from the write driver's fight.** BL is pulled up by an NMOS from VDDA (gate
@@ -36,7 +35,8 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
    16; q = qb = 0.145 V at 0.5 V). The simulated bit is symmetric but for small wire loads, and
    ngspice's transient has no noise, so nothing resolves the bits within the 1 us between the
    end of the ramp and the check. Silicon resolves them from mismatch and noise. Fix in the
-   bench: see the func bench's start-up noise kick and later check.
+   bench at the time: a current kick on every q after the ramp. The kicks set the figure, not
+   the circuit, so they were removed: see failure 34.
 
 ## The reference DAC and the comparator (hw_dac, hw_comp)
 
@@ -145,3 +145,33 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     than that: threshold_error stands in signoff/pending as a measurement not yet good enough,
     together with the decisions' history (failure 29). Next: a figure that holds the latch (the
     decision itself at several small input steps), or more conversions a threshold.
+
+## Corners and mismatch
+
+32. **Lines decoded from a binary phase count glitched at one edge.** With the ten-cycle
+    conversion the sequencer first counted its phase in binary, and the tops' bench saw RST fall
+    and rise again in zero time at the step from cycle 9 to cycle 0 (a decode of several bits
+    that change together); through d_cosim such a pulse reaches the line. Fix: every line comes
+    from a flop of its own, or from a flop gated by one that moves on the other clock edge. The
+    RTL bench now fails any line that moves twice at one edge, and a slip that decodes RST from
+    the phase count is caught (tests/test_rtl.py).
+33. **Plate drive at the cold slow corners (fix of failure 4).** Two ways were simulated with the
+    settle bench on the whole column (every row switched on at once, weights 0xA5C3 and 0xFFFE,
+    0.45 V, 0 C; `signoff sim ... settle --corner ss,snfp`):
+    - low-Vt bias inverter (pfet_01v8_lvt w 2 l 0.35, nfet_01v8_lvt w 8 l 0.5): column settled in
+      0.20 us at ss and 0.43 us at snfp, but at snfp the off PMOS leaks about 65 nA a micrometre
+      against the NMOS, and the weight-0 plates never came back within 1 mV of VSS (a
+      data-dependent charge on COL of a few percent of a count a row). Rejected.
+    - six standard 1 um PMOS fingers with their well on the other half's bias node (forward-biased
+      exactly while they conduct) and the low-Vt NMOS: 0.37 us at ss and 0.30 us at snfp, zero
+      plates back within 0.34 us and 0.03 mV of VSS. Write at 0 C: 0.16 us at ss and fnsp, 0.07 us
+      at snfp. Adopted.
+    The old drive had given 3.5 us at ss and 2.3 us at snfp in the same bench. Both candidates'
+    hold SNM is unchanged (the bias inverter does not load the storage nodes at DC). Power in
+    fast mode (bench power, analog blocks): 0.297 uW at tt and 4.49 uW at ff, 70 C with the low-Vt
+    inverter; 0.319 uW and 5.48 uW with the adopted drive, whose forward-biased fingers carry most
+    of the array's 5.2 uW at ff (the datasheet states it; the locked power row is at tt).
+34. **Start-up figure set by the bench, not the circuit (fix of failure 6).** The bits now leave
+    their metastable point by a write: at reset release the logic writes 0 into every bit (every
+    WL high for two cycles with the bitlines driven), then raises ready. func has no kick current
+    and reads startup_faults after the power-on write (0 at tt).
