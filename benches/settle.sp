@@ -3,7 +3,8 @@ settle: the column's plates settling after X rises, both edges, on the real colu
 * weight-0 plate, kicked up by COL through its unit, is pulled back by the bias inverter's NMOS.
 * settle_us: from X's 50% rise until COL stays within 0.2 mV of its level 8 us later.
 * zero_kick_mv: the highest excursion of a weight-0 plate; zero_us: until every such plate is
-* back within 1 mV of VSS; zero_end_mv: the highest such plate 8 us after X.
+* back within 1 mV of VSS; zero_end_mv: the highest such plate 8 us after X; excursion_pct: the
+* storage nodes' worst move, share of VDDA.
 
 .include $ROOT/cells/humwell.spice
 
@@ -112,11 +113,22 @@ let kick = 0
 let zus = 0
 let zend = 0
 let flips = 0
+let exq = 0
 let vd = v(vdda)[0]
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set np = "xtop.xcol.xbit{$i}.plate"
   set nq = "xtop.xcol.xbit{$i}.q"
   let flips = flips + (abs(v($nq)[n-1] - v($nq)[0]) gt 0.5*vd)
+  meas tran qmin min v($nq) from=$&txr to=$&tend_c
+  meas tran qmax max v($nq) from=$&txr to=$&tend_c
+  if v($nq)[0] gt 0.5*vd
+    let dq = vd - qmin
+  else
+    let dq = qmax
+  end
+  if dq gt exq
+    let exq = dq
+  end
   if v($nq)[0] lt 0.5*vd
     meas tran pk max v($np) from=$&txr to=$&tend_c
     if pk gt kick
@@ -142,6 +154,8 @@ echo "zero_us = $&zero_us"
 let zero_end_mv = zend*1e3
 echo "zero_end_mv = $&zero_end_mv"
 echo "flipped = $&flips"
+let excursion_pct = 100*exq/vd
+echo "excursion_pct = $&excursion_pct"
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -35,7 +35,7 @@ vss vss 0 0
 vn nz 0 pwl(0 -0.5 100 0.5 200 -0.5)
 
 * ---- the body-biased bit: half A (OUT = q, well b1), half B (OUT = qb, well b2)
-xa vdda vss ina q b1 b2 vdda vss hw_half
+xa vdda vss ina q b1 vdda vdda vss hw_half
 xb vdda vss inb qb b2 b1 vdda vss hw_half
 ea ina qb nz 0 1
 eb inb q nz 0 -1

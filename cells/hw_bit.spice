@@ -1,8 +1,9 @@
 * hw_bit: one body-biased bit of humwell with its compute port
-* Half A holds q with well b1, half B holds qb with well b2; b2 is the buffered weight.
+* Half A holds q with well b1, half B holds qb with well b2; b2 is the buffered weight and
+* drives the plate, so only half B's bias fingers sit in the other well (b1).
 .subckt hw_bit BL BLB WL X XB COL VDDA VSS
 * ---- CELL
-xa BL WL qb q b1 b2 VDDA VSS hw_half
+xa BL WL qb q b1 VDDA VDDA VSS hw_half
 xb BLB WL q qb b2 b1 VDDA VSS hw_half
 * ---- COMPUTE PORT
 * row switch: a few kohm at VDD, so the bias inverter sets the plate's settling
@@ -15,11 +16,11 @@ xcu COL plate sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07
 * storage nodes, local metal 1 between the halves
 cw_q q VSS 1f
 cw_qb qb VSS 1f
-* each pull-up well with the other half's bias fingers in it (about 4 x 2 um: 0.09 fF/um2 and
+* b1: pull-up A's well with half B's bias fingers in it (about 4 x 2 um: 0.09 fF/um2 and
 * 0.58 fF/um of edge, 8 fF) and its strap
 cw_b1 b1 VSS 9f
-* b2 also runs to the row switch
-cw_b2 b2 VSS 10f
+* b2: pull-up B's own well, its strap and the run to the row switch
+cw_b2 b2 VSS 6f
 * MIM bottom plate to substrate, metal 3 about 9.5 um square (2.7 fF)
 cw_pbot plate VSS 3f
 * the plate's strap to the two switches
