@@ -1,8 +1,9 @@
 * hw_bit: one body-biased bit of humwell with its compute port
-* Half A holds q with well b1, half B holds qb with well b2; b2 is the buffered weight.
+* Half A holds q with well b1, half B holds qb with well b2; b2 is the buffered weight and
+* drives the plate, so only half B's bias fingers sit in the other well (b1).
 .subckt hw_bit BL BLB WL X XB COL VDDA VSS
 * ---- CELL
-xa BL WL qb q b1 b2 VDDA VSS hw_half
+xa BL WL qb q b1 VDDA VDDA VSS hw_half
 xb BLB WL q qb b2 b1 VDDA VSS hw_half
 * ---- COMPUTE PORT
 * row switch: a few kohm at VDD, so the bias inverter sets the plate's settling
