@@ -10,7 +10,8 @@ import klayout.db as db
 PULL_UP = dict(model="pfet_01v8", w=1.0, l=0.25, nf=1)
 PULL_DOWN = dict(model="nfet_01v8", w=2.0, l=0.5, nf=1)
 ACCESS = dict(model="nfet_01v8", w=0.42, l=0.15, nf=1)
-BIAS_P = dict(model="pfet_01v8", w=6.0, l=0.15, nf=6)  # drawn in the other half's pull-up well
+BIAS_P = dict(model="pfet_01v8", w=4.0, l=0.15, nf=4)  # xbp: half B's sits in half A's pull-up well
+BIAS_V = dict(model="pfet_01v8", w=8.0, l=0.15, nf=8)  # xbv: in the VDDA well
 BIAS_N = dict(model="nfet_01v8_lvt", w=8.0, l=0.5, nf=2)
 ROW_SWITCH = dict(model="nfet_01v8", w=0.42, l=0.15, nf=1)
 COLUMN_RESET = dict(model="nfet_01v8", w=0.42, l=2.0, nf=1)
@@ -211,7 +212,7 @@ def half_plan():
     plan["bias_n"] = (bias_n_x, 0.5)
     bias_n_top = 0.5 + BIAS_N["w"] / BIAS_N["nf"]
     plan["bias_n_bar"] = 0.5 + BIAS_N["w"] / BIAS_N["nf"] / 2
-    pull_up_y = max(bias_n_top + 0.8, plan["in_y"] + 0.6)
+    pull_up_y = max(bias_n_top + 0.86, plan["in_y"] + 0.6)
     pull_up_x = gate_x - PULL_UP["l"] / 2 - END - CONTACT - GATE_SPACE
     plan["pull_up"] = (pull_up_x, pull_up_y)
     pull_up_right = pull_up_x + 2 * END + 2 * CONTACT + 2 * GATE_SPACE + PULL_UP["l"]
@@ -223,17 +224,19 @@ def half_plan():
     plan["xb_y"] = plan["plate_y"] + 0.505
     plan["tap_mcon_y"] = pull_up_y + 0.11
     plan["pull_up_vdda_y"] = plan["xb_y"] + 0.6
-    well_top = PITCH - 0.64
-    finger = BIAS_P["w"] / BIAS_P["nf"]
-    plan["bias_p"] = (pull_up_x, well_top - 0.18 - finger)
-    plan["well_top"] = well_top
-    plan["obias_y"] = well_top - 0.18 - finger / 2
-    plan["bias_y"] = plan["pull_up_vdda_y"] + 0.3
-    bias_p_width = 2 * END + CONTACT + BIAS_P["nf"] * (BIAS_P["l"] + 2 * GATE_SPACE + CONTACT)
+    trunk_x = pull_up_x + END + CONTACT / 2
+    bias_p_x = trunk_x - (END + CONTACT + GATE_SPACE + BIAS_V["l"] / 2)
+    finger = BIAS_V["w"] / BIAS_V["nf"]
+    plan["bias_p"] = (bias_p_x, PITCH - 0.5 - finger)
+    plan["bias_p_bar"] = PITCH - 0.5 - finger / 2
+    plan["partner"] = (plan["well_tap_x"] + 0.205 + 0.3, pull_up_y)
+    plan["obias_y"] = pull_up_y + 0.15
+    partner_width = 2 * END + CONTACT + BIAS_P["nf"] * (BIAS_P["l"] + 2 * GATE_SPACE + CONTACT)
+    own_width = 2 * END + CONTACT + (BIAS_P["nf"] + BIAS_V["nf"]) * (BIAS_V["l"] + 2 * GATE_SPACE + CONTACT)
     bias_n_width = 2 * END + CONTACT + BIAS_N["nf"] * (BIAS_N["l"] + 2 * GATE_SPACE + CONTACT)
-    well_right = max(plan["well_tap_x"] + 0.205, pull_up_x + bias_p_width) + 0.18
-    plan["well_right"] = well_right
-    center = max(bias_n_x + bias_n_width + 0.7, well_right + 0.34 + 0.6, 5.9)
+    plan["well_right"] = plan["well_tap_x"] + 0.205 + 0.18
+    partner_pad = plan["partner"][0] + partner_width + 0.7
+    center = max(bias_n_x + bias_n_width + 0.7, bias_p_x + own_width + 0.2, partner_pad + 1.0)
     plan["center"] = round(center * 10 + 0.499) / 10
     plan["bl_x"] = 0.3
     plan["riser_x"] = 0.8
@@ -247,19 +250,19 @@ JUMP_OUT = 0.9  # offsets of the cross-coupling jumpers from the centre
 JUMP_IN = 0.45
 
 
-def draw_half(drawing):
-    cell = drawing.cell("hw_half")
+def draw_half(drawing, name, own, partner=None):
+    """Half of the bit with its own bias PMOS fingers (own) in the VDDA well and, where the
+    bit asks for it, the other half's bias PMOS (partner) in this half's pull-up well."""
+    cell = drawing.cell(name)
     p = PLAN
     box = lambda layer, *c: drawing.box(cell, layer, *c)
 
     # rails and taps
     drawing.tap_strip(cell, "ptap", 0.0, CENTER, 0.0)
     bias_p_x, bias_p_y = p["bias_p"]
-    box("met1", 0.0, PITCH - 0.17, CENTER, PITCH + 0.17)
-    box("li", bias_p_x, PITCH - 0.085, CENTER, PITCH + 0.085)
-    for k in range(int((CENTER - bias_p_x - 0.6) // 0.48) + 1):
-        xc = bias_p_x + 0.335 + k * 0.48
-        box("mcon", xc - 0.085, PITCH - 0.085, xc + 0.085, PITCH + 0.085)
+    drawing.tap_strip(cell, "ntap", bias_p_x, CENTER, PITCH)
+    box("met1", 0.0, PITCH - 0.17, bias_p_x, PITCH + 0.17)
+    box("nwell", bias_p_x - 0.18, bias_p_y - 0.18, CENTER + 0.18, PITCH + 0.385)
 
     # pull-down and pull-up share one gate line
     gate_x = p["gate_x"]
@@ -280,22 +283,22 @@ def draw_half(drawing):
     drawing.gate_contact(cell, wl_x, p["wl_y"])
     drawing.mcon(cell, wl_x, p["wl_y"])
 
-    # bias NMOS, and the other half's bias PMOS in this half's pull-up well: its gate is IN
-    # (the pull-up's gate line, carried on), its drain OBIAS and its body BIAS
+    # bias inverter
     bias_n = drawing.mos(cell, *p["bias_n"], BIAS_N)
-    bias_p = drawing.mos(cell, bias_p_x, bias_p_y, BIAS_P, pads=(), side="down")
-    box("poly", gate_x - PULL_UP["l"] / 2, pull_up["y1"], gate_x + PULL_UP["l"] / 2, bias_p_y - PAD_GAP - 0.1)
+    bias_p = drawing.mos(cell, bias_p_x, bias_p_y, own, side="down")
 
     # sources to the rails
     for c in pull_down["columns"][1:] + bias_n["columns"][0::2]:
         box("li", c - 0.085, 0.0, c + 0.085, pull_down["li1"] if c in pull_down["columns"] else bias_n["li1"])
+    for c in bias_p["columns"][0::2]:
+        box("li", c - 0.085, bias_p["li0"], c + 0.085, PITCH)
 
-    # OUT trunk: access, pull-down, pull-up and the bias NMOS gate
+    # OUT trunk: access, pull-down, pull-up and both bias gates
     trunk_low = access["columns"][1] - 0.085
     trunk_high = pull_up["columns"][0] + 0.085
     trunk_left = pull_up["columns"][0] - 0.085
     box("li", trunk_low, pull_down["li0"], trunk_high, access["li1"])
-    box("li", trunk_left, access["li1"] - 0.01, trunk_high, pull_up["li1"])
+    box("li", trunk_left, access["li1"] - 0.01, trunk_high, bias_p["pads"][0][1] + 0.085)
     gx, gy = bias_n["pads"][0]
     box("li", trunk_left, gy - 0.085, gx, gy + 0.085)
     drawing.mcon(cell, pull_down["columns"][0], p["out_y"])
@@ -315,32 +318,45 @@ def draw_half(drawing):
     box("met1", 0.0, p["x_y"] - 0.13, CENTER, p["x_y"] + 0.13)
     box("met1", 0.0, p["xb_y"] - 0.13, CENTER, p["xb_y"] + 0.13)
 
-    # BIAS: bias NMOS drains, well tap, strap and its stub towards the centre
+    # BIAS: bias drains, well tap, strap
     well_x = p["well_tap_x"]
     drawing.tap_column(cell, "ntap", well_x, pull_up["y0"], pull_up["y1"])
-    box("nwell", pull_up["x0"] - 0.18, pull_up["y0"] - 0.18, p["well_right"], p["well_top"])
     drawing.mcon(cell, well_x, p["tap_mcon_y"])
     drawing.via(cell, p["bias_x"], p["tap_mcon_y"])
-    drains = bias_n["columns"][1::2]
-    for c in drains:
-        drawing.mcon(cell, c, p["bias_n_bar"])
-    box("met1", min(drains[0], p["bias_x"]) - 0.16, p["bias_n_bar"] - 0.13, drains[-1] + 0.145, p["bias_n_bar"] + 0.13)
-    drawing.via(cell, p["bias_x"], p["bias_n_bar"])
-    box("met2", p["bias_x"] - 0.15, p["bias_n_bar"], p["bias_x"] + 0.15, p["bias_y"])
-    drawing.via(cell, p["bias_x"], p["bias_y"])
-    box("met1", p["bias_x"], p["bias_y"] - 0.13, CENTER - JUMP_OUT + 0.16, p["bias_y"] + 0.13)
+    for device, y in ((bias_n, p["bias_n_bar"]), (bias_p, p["bias_p_bar"])):
+        drains = device["columns"][1::2]
+        for c in drains:
+            drawing.mcon(cell, c, y)
+        box("met1", min(drains[0], p["bias_x"]) - 0.16, y - 0.13, drains[-1] + 0.145, y + 0.13)
+        drawing.via(cell, p["bias_x"], y)
+    box("met2", p["bias_x"] - 0.15, p["bias_n_bar"], p["bias_x"] + 0.15, p["bias_p_bar"])
 
-    # OBIAS: the other half's bias PMOS drains, to the centre; its sources up to VDDA
-    obias_y = p["obias_y"]
-    drains = bias_p["columns"][1::2]
-    for c in drains:
-        drawing.mcon(cell, c, obias_y)
-    box("met1", drains[0] - 0.145, obias_y - 0.13, CENTER - JUMP_IN + 0.16, obias_y + 0.13)
-    for c in bias_p["columns"][0::2]:
-        box("li", c - 0.085, bias_p["li0"], c + 0.085, PITCH)
+    # the other half's bias PMOS: gate IN, drain OBIAS, sources to the pull-up's VDDA
+    well_right = p["well_right"]
+    vdda_x = pull_up["columns"][1]
+    if partner:
+        other = drawing.mos(cell, *p["partner"], partner, pads=())
+        pad_x = other["gates"][-1] + 0.7
+        pad0 = other["y1"] + PAD_GAP
+        box("poly", other["gates"][-1], pad0, pad_x + 0.135, pad0 + PAD)
+        drawing.gate_contact(cell, pad_x, pad0 + PAD / 2)
+        box("li", pad_x - 0.085, p["in_y"], pad_x + 0.085, pad0 + PAD / 2)
+        drawing.mcon(cell, pad_x, p["in_y"])
+        sources = other["columns"][0::2]
+        top = other["li1"] + 0.17
+        for c in sources:
+            box("li", c - 0.085, other["li0"], c + 0.085, top + 0.17)
+        box("li", vdda_x - 0.085, top, sources[-1] + 0.085, top + 0.17)
+        drains = other["columns"][1::2]
+        for c in drains:
+            drawing.mcon(cell, c, p["obias_y"])
+            drawing.via(cell, c, p["obias_y"])
+        box("met2", drains[0], p["obias_y"] - 0.15, CENTER, p["obias_y"] + 0.15)
+        drawing.label(cell, "met2", "OBIAS", CENTER - 0.2, p["obias_y"])
+        well_right = other["x1"] + 0.18
+    box("nwell", pull_up["x0"] - 0.18, pull_up["y0"] - 0.18, well_right, pull_up["y1"] + 0.18)
 
     # pull-up source to VDDA
-    vdda_x = pull_up["columns"][1]
     box("li", vdda_x - 0.085, pull_up["li0"], vdda_x + 0.085, p["pull_up_vdda_y"] + 0.085)
     drawing.mcon(cell, vdda_x, p["pull_up_vdda_y"])
     drawing.via(cell, vdda_x, p["pull_up_vdda_y"])
@@ -353,7 +369,6 @@ def draw_half(drawing):
     drawing.label(cell, "met1", "IN", CENTER - JUMP_IN, p["in_y"])
     drawing.label(cell, "met1", "OUT", CENTER - JUMP_OUT, p["out_y"])
     drawing.label(cell, "met2", "BIAS", p["bias_x"], p["bias_n_bar"] + 1.0)
-    drawing.label(cell, "met1", "OBIAS", CENTER - JUMP_IN, obias_y)
     drawing.label(cell, "met1", "VDDA", 0.1, PITCH)
     drawing.label(cell, "met1", "VSS", 0.1, 0.0)
     return cell
@@ -389,12 +404,18 @@ def draw_unit(drawing, cell, y, flip=False, tab_via2=True, tab_via3=False):
 
 
 # BIT
-def draw_bit(drawing, half):
+def draw_bit(drawing):
     cell = drawing.cell("hw_bit")
     p = PLAN
     box = lambda layer, *c: drawing.box(cell, layer, *c)
-    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(0, False, 0, 0)))
-    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(2, True, round(WIDTH * 1000), 0)))
+
+    # half A's xbp has its well on VDDA, so it joins xbv; half B's xbp sits in half A's well
+    merged = dict(BIAS_V, w=BIAS_V["w"] + BIAS_P["w"], nf=BIAS_V["nf"] + BIAS_P["nf"])
+    half_a = draw_half(drawing, "hw_half_a", merged, partner=BIAS_P)
+    half_b = draw_half(drawing, "hw_half_b", BIAS_V)
+    cell.insert(db.CellInstArray(half_a.cell_index(), db.Trans(0, False, 0, 0)))
+    cell.insert(db.CellInstArray(half_b.cell_index(), db.Trans(2, True, round(WIDTH * 1000), 0)))
+    box("met2", CENTER, p["obias_y"] - 0.15, WIDTH - p["bias_x"], p["obias_y"] + 0.15)
 
     # row switch and plate reset in series: VSS, XB, plate, X, b2
     switch = dict(ROW_SWITCH, nf=2, w=2 * ROW_SWITCH["w"])
@@ -429,14 +450,6 @@ def draw_bit(drawing, half):
         drawing.via(cell, x, y)
     drawing.wire(cell, "met2", [(a_out, p["out_y"]), (a_out, middle), (b_in, middle), (b_in, p["in_y"])], 0.3)
     drawing.wire(cell, "met2", [(b_out, p["out_y"]), (b_out, above), (a_in, above), (a_in, p["in_y"])], 0.3)
-
-    # wells: BIAS of each half to the other half's OBIAS
-    middle = (p["bias_y"] + p["obias_y"]) / 2
-    above = p["obias_y"] + 0.55
-    for x, y in ((a_out, p["bias_y"]), (b_in, p["obias_y"]), (b_out, p["bias_y"]), (a_in, p["obias_y"])):
-        drawing.via(cell, x, y)
-    drawing.wire(cell, "met2", [(a_out, p["bias_y"]), (a_out, middle), (b_in, middle), (b_in, p["obias_y"])], 0.3)
-    drawing.wire(cell, "met2", [(b_out, p["bias_y"]), (b_out, above), (a_in, above), (a_in, p["obias_y"])], 0.3)
 
     draw_unit(drawing, cell, 0.0)
     return cell
@@ -585,15 +598,11 @@ def draw_column(drawing, bit):
 
 def build(name):
     drawing = Drawing()
-    half = draw_half(drawing)
-    top = half
-    if name != "hw_half":
-        bit = draw_bit(drawing, half)
-        top = bit
-        if name == "hw_bit":
-            label_bit(drawing, bit)
-        else:
-            top = draw_column(drawing, bit)
+    top = bit = draw_bit(drawing)
+    if name == "hw_bit":
+        label_bit(drawing, bit)
+    else:
+        top = draw_column(drawing, bit)
     drawing.finish(top)
     return drawing.layout, top
 
@@ -601,7 +610,7 @@ def build(name):
 def main():
     folder = os.path.join("build", "gds")
     os.makedirs(folder, exist_ok=True)
-    names = sys.argv[1:] or ["hw_half", "hw_bit", "hw_column"]
+    names = sys.argv[1:] or ["hw_bit", "hw_column"]
     for name in names:
         layout, top = build(name)
         path = os.path.join(folder, f"{name}.gds")
