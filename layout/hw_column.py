@@ -229,13 +229,16 @@ def half_plan():
     finger = BIAS_V["w"] / BIAS_V["nf"]
     plan["bias_p"] = (bias_p_x, PITCH - 0.5 - finger)
     plan["bias_p_bar"] = PITCH - 0.5 - finger / 2
-    plan["partner"] = (plan["well_tap_x"] + 0.205 + 0.3, pull_up_y)
-    plan["obias_y"] = pull_up_y + 0.15
     partner_width = 2 * END + CONTACT + BIAS_P["nf"] * (BIAS_P["l"] + 2 * GATE_SPACE + CONTACT)
     own_width = 2 * END + CONTACT + (BIAS_P["nf"] + BIAS_V["nf"]) * (BIAS_V["l"] + 2 * GATE_SPACE + CONTACT)
     bias_n_width = 2 * END + CONTACT + BIAS_N["nf"] * (BIAS_N["l"] + 2 * GATE_SPACE + CONTACT)
+    # the partner's gate contact drops to IN in local interconnect, clear of the bias NMOS
+    pad_offset = partner_width - (END + CONTACT + GATE_SPACE + BIAS_P["l"] / 2) + 0.7
+    partner_x = max(plan["well_tap_x"] + 0.205 + 0.3, bias_n_x + bias_n_width + 0.35 - pad_offset)
+    plan["partner"] = (partner_x, pull_up_y)
+    plan["obias_y"] = pull_up_y + 0.15
     plan["well_right"] = plan["well_tap_x"] + 0.205 + 0.18
-    partner_pad = plan["partner"][0] + partner_width + 0.7
+    partner_pad = partner_x + pad_offset
     center = max(bias_n_x + bias_n_width + 0.7, bias_p_x + own_width + 0.2, partner_pad + 1.0)
     plan["center"] = round(center * 10 + 0.499) / 10
     plan["bl_x"] = 0.3
