@@ -165,13 +165,21 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     - six standard 1 um PMOS fingers with their well on the other half's bias node (forward-biased
       exactly while they conduct) and the low-Vt NMOS: 0.37 us at ss and 0.30 us at snfp, zero
       plates back within 0.34 us and 0.03 mV of VSS. Write at 0 C: 0.16 us at ss and fnsp, 0.07 us
-      at snfp. Adopted.
-    The old drive had given 3.5 us at ss and 2.3 us at snfp in the same bench. Both candidates'
-    hold SNM is unchanged (the bias inverter does not load the storage nodes at DC). Power in
-    fast mode (bench power, analog blocks): 0.297 uW at tt and 4.49 uW at ff, 70 C with the low-Vt
-    inverter; 0.319 uW and 5.48 uW with the adopted drive, whose forward-biased fingers carry most
-    of the array's 5.2 uW at ff (the datasheet states it; the locked power row is at tt).
+      at snfp. Adopted first, then revised (failure 35).
+    The old drive had given 3.5 us at ss and 2.3 us at snfp in the same bench. Neither candidate
+    changes the hold SNM (the bias inverter does not load the storage nodes at DC). Power in fast
+    mode (bench power, analog blocks): 0.297 uW at tt and 4.49 uW at ff, 70 C with the low-Vt
+    inverter; 0.319 uW and 5.48 uW with the fingers in the other well.
 34. **Start-up figure set by the bench, not the circuit (fix of failure 6).** The bits now leave
     their metastable point by a write: at reset release the logic writes 0 into every bit (every
     WL high for two cycles with the bitlines driven), then raises ready. func has no kick current
     and reads startup_faults after the power-on write (0 at tt).
+35. **Storage nodes moved 16% of VDDA while computing** (func at ss, fast mode, with the drive of
+    failure 33 in both halves; budget 10%). When X rises the plate takes nearly all of b2's
+    charge, so b2 drops close to 0 V for a moment. Half A's bias fingers sat in well b2 with
+    their gates on q, and their gate-to-well capacitance pulled q down with it. Fix: only half B,
+    the plate's driver, keeps fingers in the other half's well (four, in well b1, which does not
+    move while computing); half A's bias PMOS is twelve fingers in a VDDA well, and half B adds
+    eight there. settle: excursion 2.4% (was 10.4%), column settled in 0.52 us at ss and 0.30 us
+    at snfp; write at 0 C 0.67 us at ss, 0.11 us at snfp, 0.92 us at fnsp; power 0.295 uW at tt and
+    3.90 uW at ff, 70 C (analog blocks, fast mode).
