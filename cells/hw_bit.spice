@@ -12,17 +12,4 @@ xrow b2 X plate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xrst plate XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * unit: 2.00 fF/um2 on (w + 0.15)(l + 0.15), 170 fF nominal (148 to 193 fF); c0 is the top plate
 xcu COL plate sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07
-* ---- ESTIMATED WIRE LOADS
-* storage nodes, local metal 1 between the halves
-cw_q q VSS 1f
-cw_qb qb VSS 1f
-* b1: pull-up A's well with half B's bias fingers in it (about 4 x 2 um: 0.09 fF/um2 and
-* 0.58 fF/um of edge, 8 fF) and its strap
-cw_b1 b1 VSS 9f
-* b2: pull-up B's own well, its strap and the run to the row switch
-cw_b2 b2 VSS 6f
-* MIM bottom plate to substrate, metal 3 about 9.5 um square (2.7 fF)
-cw_pbot plate VSS 3f
-* the plate's strap to the two switches
-cw_plate plate VSS 0.5f
 .ends hw_bit
