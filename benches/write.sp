@@ -35,7 +35,7 @@ xbrst vdd vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xbofs vdd vss vss vdd vdd ofsn sky130_fd_sc_hd__buf_2
 
 * ---- the write driver and the column
-xwdrv we din bl blb vdda vss hw_wdrv
+xwdrv we din bl blb vdda vdd vss hw_wdrv
 xcol bl blb lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl lo_wl wl0
 + lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x lo_x
 + hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb hi_xb
