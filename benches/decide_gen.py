@@ -11,6 +11,8 @@ SETUPS = {
 }
 CONVERSIONS = [("A", 0), ("B", 0), ("A", 1), ("B", -1), ("A", -1), ("B", 1)]
 EDGE = 1e-3  # edge of the bench's stimulus, in periods (1 ns at 1 MHz)
+GRID_POINTS = 125  # breakpoints after a CLKC fall near balance, {grid} apart
+GRID_POINTS_FAR = 50  # after the other CLKC falls
 
 
 def starts():
@@ -73,6 +75,20 @@ def schedule():
     return s, end, x, xb, rst_low, ofs, clkc_low, merged
 
 
+def decision_list():
+    s, _ = starts()
+    decisions = []
+    for k, ((setup, sign), t) in enumerate(zip(CONVERSIONS, s), start=1):
+        codes = SETUPS[setup]["codes"]
+        ones = SETUPS[setup]["ones"]
+        for j, code in enumerate(codes):
+            critical = j == len(codes) - 1
+            expect = (1 if sign > 0 else 0) if critical else int(ones >= code)
+            judged = not (critical and sign == 0)
+            decisions.append((k, j, t + 3.5 + j, t + 4 + j, expect, judged, critical, sign))
+    return decisions
+
+
 def deck():
     s, end, x, xb, rst_low, ofs, clkc_low, gn_low = schedule()
     o = []
@@ -83,6 +99,7 @@ def deck():
     w(".param pattern = 42435")
     w(".param dvt = 0.3m")
     w(".param per = {quiet > 0.5 ? 4u : 1u}")
+    w(".param grid = {quiet > 0.5 ? 4n : 2n}")
     w("")
     w("* STORED PATTERN")
     for i in range(16):
@@ -148,6 +165,24 @@ def deck():
     w("xwl vddl 0 0 vddl vddl WLO sky130_fd_sc_hd__inv_1")
     w("xwe vddl 0 0 vddl vddl WE sky130_fd_sc_hd__inv_1")
     w("")
+    w("* STEP GRID")
+    w("* Breakpoints every few ns while the comparator decides, because the truncation error")
+    w("* control alone let the latch near balance take 13 to 200 ns steps and flip, and read")
+    w("* the energy of the other decisions 5% low.")
+    w("* A bench-only source on a resistor: it drives nothing.")
+    points = []
+    for (k, j, tf, tk, expect, judged, critical, sign) in decision_list():
+        for i in range((GRID_POINTS if critical else GRID_POINTS_FAR) + 1):
+            points.append(f"{{{tf}*per + {i}*grid}} {(i % 2) * 1e-3:g}")
+    line = "vgrid grid 0 pwl(0 0"
+    for p in points:
+        if len(line) + len(p) > 92:
+            o.append(line)
+            line = "+"
+        line += " " + p
+    o.append(line + ")")
+    w("rgrid grid 0 1k")
+    w("")
     w("* VCR")
     w("* set again while RST is high before each judged conversion, through a kit poly resistor")
     w("vvcr vcrs 0 {vguess}")
@@ -171,21 +206,8 @@ def deck():
     w(".ic v(xcmp.Q)=0 v(xcmp.QB)={vdd} v(xcmp.RDY)={vdd} v(xcmp.DONE)=0")
     w("")
 
-    # decisions of the run
-    decisions = []
-    for k, ((setup, sign), t) in enumerate(zip(CONVERSIONS, s), start=1):
-        codes = SETUPS[setup]["codes"]
-        ones = SETUPS[setup]["ones"]
-        for j, code in enumerate(codes):
-            critical = j == len(codes) - 1
-            expect = (1 if sign > 0 else 0) if critical else int(ones >= code)
-            judged = not (critical and sign == 0)
-            decisions.append((k, j, t + 3.5 + j, t + 4 + j, expect, judged, critical, sign))
-
+    decisions = decision_list()
     s_list = s
-    w("* Tight truncation error control: with the default the latch near balance took")
-    w("* 200 ns steps and decided +0.3 mV inputs either way.")
-    w(".options trtol=1")
     w(".control")
     w("set num_threads=1")
     w("let per = per_c")
@@ -195,7 +217,7 @@ def deck():
     w("* The first two conversions give COL - DACN 5 ns before each setup's critical decision.")
     w("* The transient stops before each judged conversion and VCR moves by that setup's")
     w("* error from its target.")
-    w("let tstep = per/20")
+    w("let tstep = per/10")
     cal = {CONVERSIONS[d[0] - 1][0]: d for d in decisions if d[6] and d[7] == 0}
     w(f"let tstop = {decisions[-1][3] + 0.2}*per")
     w(f"let tnext = {s_list[2] + 0.25}*per")

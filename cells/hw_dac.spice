@@ -32,7 +32,7 @@ cw_b0 B0 VSS 3f
 * through an NMOS on GN itself. Both switches are plain resistors at the end of an edge, so
 * the driven level is exactly VDDA or VSS and no junction is forward-biased.
 
-* local complements, minimum VDD inverters
+* local complements, minimum VDD inverters: each drives one pass gate, a few fF
 xi8p G8 GN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi8n G8 GN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi4p G4 GN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,14 +44,16 @@ xi1n G1 GN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xi0p G0 GN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi0n G0 GN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pass switches from VDDA
+* pass switches from VDDA, scaled with the group. Gated at 1.62 V a 1 um switch is a few
+* kohm at its end, so every path of the search settles DACN within 2 uV in half a 1 MHz
+* cycle at ss, snfp and slow PMOS cold (0.45 V); the gate lines see only these gates.
 xp8 VDDA G8 B8 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp4 VDDA G4 B4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 VDDA G2 B2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp1 VDDA G1 B1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp0 VDDA G0 B0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pull-downs to VSS
+* pull-downs to VSS, the same sizes
 xn8 B8 GN4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4 B4 GN3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2 B2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -2,6 +2,7 @@
 .subckt hw_wdrv WE DIN BL BLB VDDA VDD VSS
 
 * LOCAL COMPLEMENTS
+* the holders need WE and DIN inverted at VDD; minimum inverters, a few fF of gate each
 xiwp WEB WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xiwn WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xidp DINB DIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
