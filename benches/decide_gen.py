@@ -4,11 +4,12 @@
 import sys
 from pathlib import Path
 
-# conversions: setup, target sign of COL - DACN at the critical trial (0 = calibration)
+# ones active and the trials; the last trial of each setup decides near balance
 SETUPS = {
     "A": {"ones": 7, "codes": [16, 8]},
     "B": {"ones": 5, "codes": [16, 8, 4, 6]},
 }
+# setup and sign of COL - DACN at the critical trial (0 = calibration)
 CONVERSIONS = [("A", 0), ("B", 0), ("A", 1), ("B", -1), ("A", -1), ("B", 1)]
 EDGE = 1e-3  # edge of the bench's stimulus, in periods (1 ns at 1 MHz)
 GRID_POINTS = 125  # breakpoints after a CLKC fall near balance, {grid} apart
