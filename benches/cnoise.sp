@@ -1,132 +1,157 @@
-* cnoise: input-referred noise of hw_comp over its integration window (estimate from .noise)
-*
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this
-* figure is an estimate from .noise at one operating point: the comparator's decision phase,
-* tail on (CLKC low), inputs at a mid-scale common mode of 0.2 V, the integrating nodes DP and
-* DN at the level they have in the middle of the integration. The mode is the corner's
-* {quiet}: 0 fast (QEN low), 1 quiet (QEN high, the extra capacitance on DP and DN).
-*
-* Two copies of the comparator, both driven by kit sky130_fd_sc_hd cells on their own VDD:
-* xt  clocked with real edges (1 MHz fast, 250 kHz quiet), inputs 0.2 V +- 0.25 mV: its second
-*     decision gives the integration window T and the mid-integration level of DP and DN.
-*     T runs from the integrating nodes' common mode leaving reset (rising through 20 mV,
-*     after the tail's turn-on dip) to the latch outputs' common mode rising through 50 mV
-*     (the cross-coupled PMOS conduct and the latch takes over).
-* xn  biased at that point: CLKC held low, DP and DN held at the measured mid-integration level
-*     through bench-only 1 GH inductors (noiseless, a short at DC, open above a few kHz; no
-*     signal passes through them). .noise from v(DP, DN) to the input source vinp gives the
-*     input-referred spectrum, 1 kHz to 10 GHz (sparse solver: KLU breaks .noise).
-* hwmeas.noise integrates that spectrum over the window with the boxcar's sinc^2 weighting
-* (for white noise the same as a noise bandwidth of 1/(2 T)) and prints noise_mv.
-* This deck prints t_int_ns, gain (the pair's differential gain at the window's end, for a
-* 0.5 mV input: the plan asks >= 5 before the latch) and cin_ff (the input capacitance of INP in
-* this decision-phase operating point, at 10 MHz, INN held: the comparator's share of COL;
-* below about 3 MHz the integrating node's finite conductance adds a Miller term that a
-* window of 10 to 160 ns never sees).
-* xn.DP and xn.DN are reached by their names inside hw_comp (ngspice joins a top-level node
-* named so to the cell's node): a drawn hw_comp must keep those two labels.
-* The inputs come from bench sources through kit poly resistors (about 100 ohm: their own
-* noise, 1.3 nV/rtHz, is far below the comparator's) onto MIM loads like the column node's.
+cnoise: input-referred noise of hw_comp over its integration window (estimate from .noise)
+
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the figure
+* is an estimate from .noise at the decision phase's operating point, run at the lowest and the
+* highest input common mode of a conversion. Lowest is the offset's half count over VCR = VSS at
+* VDDA 0.45 V, highest the 16.5-count level at VDDA 0.55 V, both with the column's share.
+* xt is clocked with real edges; its second decision at +-0.25 mV gives the integration window T
+* (integrating nodes' common mode leaving reset through 20 mV, to the latch outputs' common mode
+* rising through 50 mV) and the integrating nodes' level halfway through it.
+* xn sits in that state: CLKC low and DP, DN held at that level through bench-only inductors.
+* hwmeas.noise weights each input-referred spectrum with the window's sinc^2.
+* xn.DP and xn.DN are reached by name inside hw_comp, so a drawn hw_comp must keep those labels.
 
 .options sparse
-* ---- supplies: the noise copy's (its current is the tail's, printed), the clocked copy's,
-* and the interface cells' own
+.param share = 0.936
+.param cm_low = {0.5 * 0.45 * share / 16}
+.param cm_high = {16.5 * 0.55 * share / 16}
+
+* SUPPLIES
+* the noise copy's own, whose current is the tail's
 vddc vddc 0 {vdd}
 vddt vddt 0 {vdd}
 vddl vddl 0 {vdd}
 
-* ---- QEN for both copies, from a kit buffer: {quiet} selects the mode
+* LEVELS
+* read back in the control block
+vcml cml 0 {cm_low}
+vcmh cmh 0 {cm_high}
 vqin qin 0 {quiet*vdd}
 xbq qin 0 0 vddl vddl QEN sky130_fd_sc_hd__buf_2
 
-* ---- xt: clocked copy. CLKC high (reset) until 100 ns, then a 1 MHz (fast) or 250 kHz
-* (quiet) clock with ns edges through a kit buffer; its second falling edge is measured.
+* CLOCKED COPY
+* CLKC high until 100 ns, then 1 MHz (fast) or 250 kHz (quiet) through a kit buffer
 vck ck 0 pulse({vdd} 0 100n 1n 1n {0.5u + 1.5u*quiet} {1u + 3u*quiet})
 xbc ck 0 0 vddl vddl CLKT sky130_fd_sc_hd__buf_2
-vtp tp 0 0.20025
+vtp tp 0 {cm_low + 0.25m}
 xrtp tp INPT sky130_fd_pr__res_generic_po w=0.33 l=0.7
-vtn tn 0 0.19975
+vtn tn 0 {cm_low - 0.25m}
 xrtn tn INNT sky130_fd_pr__res_generic_po w=0.33 l=0.7
-* the column node's load, about 2.9 pF (a MIM of the kit, c0 on the node)
+* column-like loads of about 2.9 pF
 xctp INPT 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
 xctn INNT 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
 xt INPT INNT CLKT QEN DECT vddt 0 hw_comp
-* DEC's next stage: a kit inverter of the logic
 xlt DECT 0 0 vddl vddl DECTB sky130_fd_sc_hd__inv_1
 
-* ---- xn: the copy for .noise, tail on
+* NOISE COPY
 vckn ckn 0 0
 xbcn ckn 0 0 vddl vddl CLKN sky130_fd_sc_hd__buf_2
-vinp ip 0 dc 0.2 ac 1
+vinp ip 0 dc {cm_low} ac 1
 xrnp ip INPR sky130_fd_pr__res_generic_po w=0.33 l=0.7
-* a 0 V ammeter: the comparator's own input current, for cin_ff
-vsns INPR INPN 0
-vinn in 0 dc 0.2
+vsns INPR INPN 0    $ input current, for cin_ff
+vinn in 0 dc {cm_low}
 xrnn in INNN sky130_fd_pr__res_generic_po w=0.33 l=0.7
 xcnp INPR 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
 xcnn INNN 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
 xn INPN INNN CLKN QEN DECN vddc 0 hw_comp
 xln DECN 0 0 vddl vddl DECNB sky130_fd_sc_hd__inv_1
-* the integrating nodes held at the mid-integration level (set in .control); the inductors
-* are small during the transient (which only needs xt) and 1 GH for .noise
+* Small inductors while the transient runs, which only needs xt, and 1 GH for .noise: a 1 GH
+* hold makes the transient's step tiny.
 vmid mid 0 dc 0.3
 lbp mid xn.DP 1u
 lbn mid xn.DN 1u
-* defined states for the operating point: the held DEC latch, and the tail-cut node RDY high
-* (precharged, as in every decision phase before the latch resolves) so the tail is on
+* RDY precharged, as before every decision, so the operating point has the tail on
 .nodeset v(xn.Q)=0 v(xn.QB)=1.8 v(xn.RDY)=1.8 v(xn.DONE)=0
 
 .control
 set num_threads=1
-save v(CLKT) v(xt.DP) v(xt.DN) v(xt.OH) v(xt.OL) v(qin) v(vddl)
+save v(CLKT) v(xt.DP) v(xt.DN) v(xt.OH) v(xt.OL) v(qin) v(vddl) v(cml) v(cmh)
 op
+* constants as strings, since vectors stay behind in their plot
 let qm = v(qin)/v(vddl)
 let tper = 1e-6 + 3e-6*qm
 let tstop = 100e-9 + tper + 0.3e-6 + 0.7e-6*qm
-tran 0.5n $&tstop
-let qm = v(qin)[0]/v(vddl)[0]
-let tper = 1e-6 + 3e-6*qm
-let half = v(vddl)[0]/2
-let icm = (v(xt.DP) + v(xt.DN))/2
-let ocm = (v(xt.OH) + v(xt.OL))/2
-let dif = v(xt.DN) - v(xt.DP)
+let half = v(vddl)/2
 let tfall2 = 100e-9 + tper
-meas tran tclk when v(CLKT)=$&half fall=2
-meas tran tstart when icm=0.02 rise=1 td=$&tfall2
-meas tran tend when ocm=0.05 rise=1 td=$&tfall2
-if (tstart gt tclk) and (tend gt tstart)
-  let tint = tend - tstart
-  let tmid = (tstart + tend)/2
-  meas tran vm find icm at=$&tmid
-  meas tran dend find dif at=$&tend
-  let gain = dend/0.5e-3
-  let tint_ns = tint*1e9
-  echo "t_int_ns = $&tint_ns"
-  echo "gain = $&gain"
-  let vmv = vm*1e3
-  echo "v_mid_mv = $&vmv"
-  echo "$&tint $&qm" > cnoise_window.txt
-  delete all
-  alter vmid dc = $&vm
-  alter lbp 1e9
-  alter lbn 1e9
-  op
-  let itail = -i(vddc)*1e6
-  echo "tail_ua = $&itail"
-  if itail gt 0.1
-    ac lin 1 10meg 10meg
-    let cin = imag(i(vsns)/v(INPN))/(2*pi*10e6)
-    let cin_ff = abs(cin)*1e15
-    echo "cin_ff = $&cin_ff"
-    noise v(xn.DP, xn.DN) vinp dec 20 1k 10g
-    * the spectral densities are the plot before the integrated one
-    setplot previous
-    wrdata cnoise_spectrum.txt inoise_spectrum
+let lo = v(cml)
+let hi = v(cmh)
+set qm = "$&qm"
+set tstop = "$&tstop"
+set half = "$&half"
+set tfall2 = "$&tfall2"
+set cm0 = "$&lo"
+set cm1 = "$&hi"
+foreach i 0 1
+  if $i = 0
+    set side = lo
+    let cm = $cm0
   else
-    echo "cnoise: the tail is off at the noise operating point (not the decision phase)"
+    set side = hi
+    let cm = $cm1
   end
-else
-  echo "cnoise: the integration window was not found (no decision in the clocked copy)"
+  set cm = "$&cm"
+  let cm_mv = cm*1e3
+  echo "cm_{$side}_mv = $&cm_mv"
+  let vp = cm + 0.25e-3
+  let vn = cm - 0.25e-3
+  alter vtp dc = $&vp
+  alter vtn dc = $&vn
+  alter vinp dc = $cm
+  alter vinn dc = $cm
+  alter lbp 1u
+  alter lbn 1u
+  alter vmid dc = 0.3
+  save v(CLKT) v(xt.DP) v(xt.DN) v(xt.OH) v(xt.OL)
+  tran 0.5n $tstop
+
+  * WINDOW
+  let icm = (v(xt.DP) + v(xt.DN))/2
+  let ocm = (v(xt.OH) + v(xt.OL))/2
+  let dif = v(xt.DN) - v(xt.DP)
+  let tclk = -1
+  let tstart = -1
+  let tend = -1
+  meas tran tclk when v(CLKT)=$half fall=2
+  meas tran tstart when icm=0.02 rise=1 td=$tfall2
+  meas tran tend when ocm=0.05 rise=1 td=$tfall2
+  if (tclk gt 0) and (tstart gt tclk) and (tend gt tstart)
+    let tint = tend - tstart
+    let tmid = (tstart + tend)/2
+    let vm = -1
+    let dend = -9
+    meas tran vm find icm at=$&tmid
+    meas tran dend find dif at=$&tend
+    let gain = dend/0.5e-3
+    let tint_ns = tint*1e9
+    let vmv = vm*1e3
+    echo "t_int_{$side}_ns = $&tint_ns"
+    echo "gain_{$side} = $&gain"
+    echo "v_mid_{$side}_mv = $&vmv"
+    echo "$&tint $qm" > cnoise_window_{$side}.txt
+
+    * NOISE AT THE DECISION PHASE
+    delete all
+    alter vmid dc = $&vm
+    alter lbp 1e9
+    alter lbn 1e9
+    op
+    let itail = -i(vddc)*1e6
+    echo "tail_{$side}_ua = $&itail"
+    if itail gt 0.1
+      ac lin 1 10meg 10meg
+      let cin = imag(i(vsns)/v(INPN))/(2*pi*10e6)
+      let cin_ff = abs(cin)*1e15
+      echo "cin_{$side}_ff = $&cin_ff"
+      noise v(xn.DP, xn.DN) vinp dec 20 1k 10g
+      * the spectral densities are the plot before the integrated one
+      setplot previous
+      wrdata cnoise_spectrum_{$side}.txt inoise_spectrum
+    else
+      echo "cnoise: the tail is off at the noise operating point, common mode $side"
+    end
+  else
+    echo "cnoise: no integration window found (no decision in the clocked copy), common mode $side"
+  end
 end
 .endc
 .end

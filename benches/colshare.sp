@@ -1,90 +1,231 @@
-colshare: the column's unit-capacitance share and the reference's match, AC charge share
-* The plan, section Benches, bench colshare, and the design review (DR4, DR6).
-* The whole analog top (humwell) in its conversion state with every row active: all bits
-* hold 1 (b2 at VDDA), every row switch X on and plate reset XB off, the column and DACN
-* resets off (RST low), the offset's driven bottom held at VSS (OFSN high), every DAC group's
-* bottom at VDDA (GN low). The comparator sits at its decision-phase operating point, as in
-* the bench cnoise: tail on (CLKC low), its integrating nodes DP and DN held at their
-* mid-integration level through bench-only inductors (a short at DC, open at the test
-* frequency), its held latch set by .nodeset.
-* An AC signal on VDDA reaches COL through the 16 units and the column node's total
-* capacitance, and DACN through the DAC's 16 units and DACN's total:
-*   v(COL)/v(VDDA)  = 16 Cu / C_COL    = share          (row unit_cap_share, >= 85 %)
-*   v(DACN)/v(VDDA) = 16 Cu / C_DACN
-* and with equal units (no mismatch in this bench) their ratio is C_DACN / C_COL:
-*   dac_match_pct = 100 (v(COL)/v(DACN) - 1)               (project row dac_match, +-0.15 %)
-* Every line is held by a kit sky130_fd_sc_hd buffer on its own supply VDDL.
+colshare: unit-capacitance share of the column node and the reference's match, settled steps
 
+* Every row's plate and every DAC group's bottom plate are stepped from VSS to VDDA through
+* their own drivers, with COL and DACN floating, and the changes are read once settled.
+* Charge conservation on each floating node gives
+*   dCOL  = Cu * sum(dV_plate) / C_COL     over the 16 rows
+*   dDACN = Cu * sum(w * dV_bottom) / C_DACN     over the groups 8, 4, 2, 1, 1
+* so with the measured plate steps
+*   share_pct     = 100 dCOL / mean(dV_plate)                        16 Cu / C_COL
+*   dac_share_pct = 100 dDACN / (sum(w * dV_bottom) / 16)             16 Cu / C_DACN
+*   dac_match_pct = 100 (share_pct / dac_share_pct - 1)               C_DACN / C_COL - 1
+* The units carry no mismatch here, so the ratio of the two shares is the ratio of the totals.
+* C_COL holds the 16 row units, the +1/2 offset pair (two units in series to its driven bottom,
+* which sits at VDDA through the step, as in a conversion), the comparator's INP, the reset
+* switch and the wire loads. C_DACN holds the 16 DAC units, the 1/2-unit dummy (its driven
+* bottom at VSS), INN, its reset switch and its copy of COL's wire load.
+
+.include $ROOT/cells/hw_dac.spice
+.include $ROOT/cells/hw_comp.spice
+.include $ROOT/cells/hw_wdrv.spice
 .include $ROOT/cells/humwell.spice
 
-* ---- supplies through small source resistances; VDDA carries the test signal
+* SUPPLIES
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 vvddl vddl_s 0 {vdd}
 rvddl vddl_s vddl 1
-vvdda vdda_s 0 dc {vdda} ac 1
+vvdda vdda_s 0 {vdda}
 rvdda vdda_s vdda 1
 vvss VSS 0 0
 
-* ---- static lines from kit buffers: hi at VDDL, lo at VSS, qen from {quiet}
-vhin hin VSS {vdd}
-xbhi hin VSS VSS vddl vddl hi sky130_fd_sc_hd__buf_4
-vlin lin VSS 0
-xblo lin VSS VSS vddl vddl lo sky130_fd_sc_hd__buf_4
-vqin qin VSS {quiet * vdd}
-xbq qin VSS VSS vddl vddl qen sky130_fd_sc_hd__buf_2
+* LINE STIMULUS
+* each line is a kit inverter fed the opposite level with 1 ns edges; XB falls 50 ns before
+* X rises, so the plates are driven at VSS until the step
+vrstin rstin VSS pwl(0 0 1u 0 1.001u {vdd})
+vxbin xbin VSS pwl(0 0 5u 0 5.001u {vdd})
+vofsin ofsin VSS pwl(0 0 2u 0 2.001u {vdd})
+vxin xin VSS pwl(0 {vdd} 5.05u {vdd} 5.051u 0)
+vgnin gnin VSS pwl(0 0 5u 0 5.001u {vdd})
+vhiin hiin VSS {vdd}
+vqin qin VSS {(1 - quiet) * vdd}
 
-* WL low, X high, XB low, RST low, OFSN high, GN low, CLKC low, WEN low, DOUT low; VCR at VSS
+* GATE LINES
+xlrst rstin VSS VSS vddl vddl rst sky130_fd_sc_hd__inv_1
+xlofs ofsin VSS VSS vddl vddl ofsn sky130_fd_sc_hd__inv_1
+xlqen qin VSS VSS vddl vddl qen sky130_fd_sc_hd__inv_1
+xlclk hiin VSS VSS vddl vddl clkc sky130_fd_sc_hd__inv_2
+xllo hiin VSS VSS vddl vddl lo sky130_fd_sc_hd__inv_1
+xlgn4 gnin VSS VSS vddl vddl gn4 sky130_fd_sc_hd__inv_2
+xlgn3 gnin VSS VSS vddl vddl gn3 sky130_fd_sc_hd__inv_2
+xlgn2 gnin VSS VSS vddl vddl gn2 sky130_fd_sc_hd__inv_1
+xlgn1 gnin VSS VSS vddl vddl gn1 sky130_fd_sc_hd__inv_1
+xlgn0 gnin VSS VSS vddl vddl gn0 sky130_fd_sc_hd__inv_1
+xlx15 xin VSS VSS vddl vddl x15 sky130_fd_sc_hd__inv_1
+xlx14 xin VSS VSS vddl vddl x14 sky130_fd_sc_hd__inv_1
+xlx13 xin VSS VSS vddl vddl x13 sky130_fd_sc_hd__inv_1
+xlx12 xin VSS VSS vddl vddl x12 sky130_fd_sc_hd__inv_1
+xlx11 xin VSS VSS vddl vddl x11 sky130_fd_sc_hd__inv_1
+xlx10 xin VSS VSS vddl vddl x10 sky130_fd_sc_hd__inv_1
+xlx9 xin VSS VSS vddl vddl x9 sky130_fd_sc_hd__inv_1
+xlx8 xin VSS VSS vddl vddl x8 sky130_fd_sc_hd__inv_1
+xlx7 xin VSS VSS vddl vddl x7 sky130_fd_sc_hd__inv_1
+xlx6 xin VSS VSS vddl vddl x6 sky130_fd_sc_hd__inv_1
+xlx5 xin VSS VSS vddl vddl x5 sky130_fd_sc_hd__inv_1
+xlx4 xin VSS VSS vddl vddl x4 sky130_fd_sc_hd__inv_1
+xlx3 xin VSS VSS vddl vddl x3 sky130_fd_sc_hd__inv_1
+xlx2 xin VSS VSS vddl vddl x2 sky130_fd_sc_hd__inv_1
+xlx1 xin VSS VSS vddl vddl x1 sky130_fd_sc_hd__inv_1
+xlx0 xin VSS VSS vddl vddl x0 sky130_fd_sc_hd__inv_1
+xlxb15 xbin VSS VSS vddl vddl xb15 sky130_fd_sc_hd__inv_1
+xlxb14 xbin VSS VSS vddl vddl xb14 sky130_fd_sc_hd__inv_1
+xlxb13 xbin VSS VSS vddl vddl xb13 sky130_fd_sc_hd__inv_1
+xlxb12 xbin VSS VSS vddl vddl xb12 sky130_fd_sc_hd__inv_1
+xlxb11 xbin VSS VSS vddl vddl xb11 sky130_fd_sc_hd__inv_1
+xlxb10 xbin VSS VSS vddl vddl xb10 sky130_fd_sc_hd__inv_1
+xlxb9 xbin VSS VSS vddl vddl xb9 sky130_fd_sc_hd__inv_1
+xlxb8 xbin VSS VSS vddl vddl xb8 sky130_fd_sc_hd__inv_1
+xlxb7 xbin VSS VSS vddl vddl xb7 sky130_fd_sc_hd__inv_1
+xlxb6 xbin VSS VSS vddl vddl xb6 sky130_fd_sc_hd__inv_1
+xlxb5 xbin VSS VSS vddl vddl xb5 sky130_fd_sc_hd__inv_1
+xlxb4 xbin VSS VSS vddl vddl xb4 sky130_fd_sc_hd__inv_1
+xlxb3 xbin VSS VSS vddl vddl xb3 sky130_fd_sc_hd__inv_1
+xlxb2 xbin VSS VSS vddl vddl xb2 sky130_fd_sc_hd__inv_1
+xlxb1 xbin VSS VSS vddl vddl xb1 sky130_fd_sc_hd__inv_1
+xlxb0 xbin VSS VSS vddl vddl xb0 sky130_fd_sc_hd__inv_1
+
+* TOP
+* WL, WEN and DOUT low; VCR at VSS
 xtop lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo hi lo lo lo lo lo lo qen lo lo VSS dec vdda vdd VSS humwell
-* DEC's next stage: the logic's input cell
-xld dec VSS VSS vddl vddl decb sky130_fd_sc_hd__buf_1
++ x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
++ xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0
++ rst ofsn gn4 gn3 gn2 gn1 gn0 clkc qen lo lo VSS dec vdda vdd VSS humwell
+xldec dec VSS VSS vddl vddl decb sky130_fd_sc_hd__inv_1
 
-* ---- the comparator's integrating nodes at their mid-integration level (bench-only)
-vmid mid VSS dc 0.3
-lbp mid xtop.xcomp.DP 1e9
-lbn mid xtop.xcomp.DN 1e9
-.nodeset v(xtop.xcomp.Q)=0 v(xtop.xcomp.QB)={vdd} v(xtop.xcomp.RDY)={vdd} v(xtop.xcomp.DONE)=0
-* every bit holds 1
-.nodeset v(xtop.xcol.xbit0.q)={vdda} v(xtop.xcol.xbit0.qb)=0 v(xtop.xcol.xbit1.q)={vdda} v(xtop.xcol.xbit1.qb)=0
-.nodeset v(xtop.xcol.xbit2.q)={vdda} v(xtop.xcol.xbit2.qb)=0 v(xtop.xcol.xbit3.q)={vdda} v(xtop.xcol.xbit3.qb)=0
-.nodeset v(xtop.xcol.xbit4.q)={vdda} v(xtop.xcol.xbit4.qb)=0 v(xtop.xcol.xbit5.q)={vdda} v(xtop.xcol.xbit5.qb)=0
-.nodeset v(xtop.xcol.xbit6.q)={vdda} v(xtop.xcol.xbit6.qb)=0 v(xtop.xcol.xbit7.q)={vdda} v(xtop.xcol.xbit7.qb)=0
-.nodeset v(xtop.xcol.xbit8.q)={vdda} v(xtop.xcol.xbit8.qb)=0 v(xtop.xcol.xbit9.q)={vdda} v(xtop.xcol.xbit9.qb)=0
-.nodeset v(xtop.xcol.xbit10.q)={vdda} v(xtop.xcol.xbit10.qb)=0 v(xtop.xcol.xbit11.q)={vdda} v(xtop.xcol.xbit11.qb)=0
-.nodeset v(xtop.xcol.xbit12.q)={vdda} v(xtop.xcol.xbit12.qb)=0 v(xtop.xcol.xbit13.q)={vdda} v(xtop.xcol.xbit13.qb)=0
-.nodeset v(xtop.xcol.xbit14.q)={vdda} v(xtop.xcol.xbit14.qb)=0 v(xtop.xcol.xbit15.q)={vdda} v(xtop.xcol.xbit15.qb)=0
+* COMPARATOR AT ITS DECISION-PHASE LOAD
+* CLKC stays low (tail on) and the integrating nodes are held at a mid-integration level
+* through bench-only inductors, so INP and INN load COL and DACN as during a decision.
+vmid mid VSS 0.3
+lbp mid xtop.xcomp.DP 1u
+lbn mid xtop.xcomp.DN 1u
 
+* BITS HOLD 1
+.ic v(xtop.xcol.xbit0.q)={vdda} v(xtop.xcol.xbit0.qb)=0 v(xtop.xcol.xbit0.b1)=0 v(xtop.xcol.xbit0.b2)={vdda}
+.ic v(xtop.xcol.xbit1.q)={vdda} v(xtop.xcol.xbit1.qb)=0 v(xtop.xcol.xbit1.b1)=0 v(xtop.xcol.xbit1.b2)={vdda}
+.ic v(xtop.xcol.xbit2.q)={vdda} v(xtop.xcol.xbit2.qb)=0 v(xtop.xcol.xbit2.b1)=0 v(xtop.xcol.xbit2.b2)={vdda}
+.ic v(xtop.xcol.xbit3.q)={vdda} v(xtop.xcol.xbit3.qb)=0 v(xtop.xcol.xbit3.b1)=0 v(xtop.xcol.xbit3.b2)={vdda}
+.ic v(xtop.xcol.xbit4.q)={vdda} v(xtop.xcol.xbit4.qb)=0 v(xtop.xcol.xbit4.b1)=0 v(xtop.xcol.xbit4.b2)={vdda}
+.ic v(xtop.xcol.xbit5.q)={vdda} v(xtop.xcol.xbit5.qb)=0 v(xtop.xcol.xbit5.b1)=0 v(xtop.xcol.xbit5.b2)={vdda}
+.ic v(xtop.xcol.xbit6.q)={vdda} v(xtop.xcol.xbit6.qb)=0 v(xtop.xcol.xbit6.b1)=0 v(xtop.xcol.xbit6.b2)={vdda}
+.ic v(xtop.xcol.xbit7.q)={vdda} v(xtop.xcol.xbit7.qb)=0 v(xtop.xcol.xbit7.b1)=0 v(xtop.xcol.xbit7.b2)={vdda}
+.ic v(xtop.xcol.xbit8.q)={vdda} v(xtop.xcol.xbit8.qb)=0 v(xtop.xcol.xbit8.b1)=0 v(xtop.xcol.xbit8.b2)={vdda}
+.ic v(xtop.xcol.xbit9.q)={vdda} v(xtop.xcol.xbit9.qb)=0 v(xtop.xcol.xbit9.b1)=0 v(xtop.xcol.xbit9.b2)={vdda}
+.ic v(xtop.xcol.xbit10.q)={vdda} v(xtop.xcol.xbit10.qb)=0 v(xtop.xcol.xbit10.b1)=0 v(xtop.xcol.xbit10.b2)={vdda}
+.ic v(xtop.xcol.xbit11.q)={vdda} v(xtop.xcol.xbit11.qb)=0 v(xtop.xcol.xbit11.b1)=0 v(xtop.xcol.xbit11.b2)={vdda}
+.ic v(xtop.xcol.xbit12.q)={vdda} v(xtop.xcol.xbit12.qb)=0 v(xtop.xcol.xbit12.b1)=0 v(xtop.xcol.xbit12.b2)={vdda}
+.ic v(xtop.xcol.xbit13.q)={vdda} v(xtop.xcol.xbit13.qb)=0 v(xtop.xcol.xbit13.b1)=0 v(xtop.xcol.xbit13.b2)={vdda}
+.ic v(xtop.xcol.xbit14.q)={vdda} v(xtop.xcol.xbit14.qb)=0 v(xtop.xcol.xbit14.b1)=0 v(xtop.xcol.xbit14.b2)={vdda}
+.ic v(xtop.xcol.xbit15.q)={vdda} v(xtop.xcol.xbit15.qb)=0 v(xtop.xcol.xbit15.b1)=0 v(xtop.xcol.xbit15.b2)={vdda}
 
 .control
 set num_threads=1
-op
-* the operating point must be the conversion state: every bit at 1, the comparator's tail on
-let okbits = 1
+save v(xtop.col) v(xtop.dacn) v(xtop.xdac.b8) v(xtop.xdac.b4) v(xtop.xdac.b2) v(xtop.xdac.b1)
++ v(xtop.xdac.b0) v(vdda) v(xtop.xcomp.tail) i(vvdd)
++ v(xtop.xcol.xbit0.plate) v(xtop.xcol.xbit1.plate) v(xtop.xcol.xbit2.plate) v(xtop.xcol.xbit3.plate)
++ v(xtop.xcol.xbit4.plate) v(xtop.xcol.xbit5.plate) v(xtop.xcol.xbit6.plate) v(xtop.xcol.xbit7.plate)
++ v(xtop.xcol.xbit8.plate) v(xtop.xcol.xbit9.plate) v(xtop.xcol.xbit10.plate) v(xtop.xcol.xbit11.plate)
++ v(xtop.xcol.xbit12.plate) v(xtop.xcol.xbit13.plate) v(xtop.xcol.xbit14.plate) v(xtop.xcol.xbit15.plate)
++ v(xtop.xcol.xbit0.q) v(xtop.xcol.xbit15.q)
+tran 10n 25u
+
+* READINGS
+* before the step, 4 us before the end and at the end; every reading starts at a sentinel
+* because a failed measure would keep an older value
+let tb = 4.9e-6
+let tc = 20.9e-6
+let ta = 24.9e-6
+let bad = 0
+let col0 = -9
+let col1 = -9
+let dac0 = -9
+let dac1 = -9
+meas tran col0 find v(xtop.col) at=$&tb
+meas tran col1 find v(xtop.col) at=$&ta
+meas tran dac0 find v(xtop.dacn) at=$&tb
+meas tran dac1 find v(xtop.dacn) at=$&ta
+if (col0 < -1) or (col1 < -1) or (dac0 < -1) or (dac1 < -1)
+  let bad = 1
+end
+
+* row plates
+let plates = 0
+let platesold = 0
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set nq = "xtop.xcol.xbit{$i}.q"
-  set nb2 = "xtop.xcol.xbit{$i}.b2"
-  if v($nq) < 0.8 * v(vdda)
-    let okbits = 0
+  set node = "xtop.xcol.xbit{$i}.plate"
+  let p0 = -9
+  let p1 = -9
+  let pc = -9
+  meas tran p0 find v($node) at=$&tb
+  meas tran p1 find v($node) at=$&ta
+  meas tran pc find v($node) at=$&tc
+  if (p0 < -1) or (p1 < -1) or (pc < -1)
+    let bad = 1
   end
-  if v($nb2) < 0.8 * v(vdda)
-    let okbits = 0
+  let plates = plates + p1 - p0
+  let platesold = platesold + pc - p0
+end
+let dplate = plates / 16
+let dplateold = platesold / 16
+
+* DAC groups weighted by units
+let bottoms = 0
+let bottomsold = 0
+foreach g 8 4 2 1 0
+  set node = "xtop.xdac.b{$g}"
+  let b0 = -9
+  let b1 = -9
+  let bc = -9
+  meas tran b0 find v($node) at=$&tb
+  meas tran b1 find v($node) at=$&ta
+  meas tran bc find v($node) at=$&tc
+  if (b0 < -1) or (b1 < -1) or (bc < -1)
+    let bad = 1
+  end
+  let weight = $g
+  if $g = 0
+    let weight = 1
+  end
+  let bottoms = bottoms + weight * (b1 - b0)
+  let bottomsold = bottomsold + weight * (bc - b0)
+end
+let dbottom = bottoms / 16
+let dbottomold = bottomsold / 16
+
+* state through the step
+let qlow = -9
+let itail = -9
+meas tran qlow min v(xtop.xcol.xbit0.q) from=$&tb to=$&ta
+meas tran itail find i(vvdd) at=$&ta
+let itail_ua = -1e6 * itail
+
+* FIGURES
+if bad > 0.5
+  echo "Error: a reading failed"
+else
+  let drift = max(abs(dplate - dplateold) / dplate, abs(dbottom - dbottomold) / dbottom)
+  let drift_ppm = drift * 1e6
+  let share = 100 * (col1 - col0) / dplate
+  let dshare = 100 * (dac1 - dac0) / dbottom
+  let match = 100 * (share / dshare - 1)
+  let step_mv = 1e3 * dplate
+  echo "plate_step_mv = $&step_mv"
+  echo "plate_drift_ppm = $&drift_ppm"
+  echo "tail_ua = $&itail_ua"
+  if (dplate < 0.8 * v(vdda)[0]) or (dbottom < 0.8 * v(vdda)[0])
+    echo "Error: the plates did not step to VDDA"
+  else
+    if drift > 1e-4
+      echo "Error: the driven plates moved by over 0.01 % in the last 4 us (not settled)"
+    else
+      if (qlow < 0.8 * v(vdda)[0]) or (itail_ua < 0.1)
+        echo "Error: bit 0 lost its 1, or the comparator's tail is off"
+      else
+        echo "share_pct = $&share"
+        echo "dac_share_pct = $&dshare"
+        echo "dac_match_pct = $&match"
+      end
+    end
   end
 end
-print okbits v(xtop.col) v(xtop.dacn) v(xtop.xcomp.tail)
-if okbits < 0.5
-  echo "Error: the operating point is not the conversion state (a bit does not hold 1)"
-end
-ac lin 5 50k 200k
-meas ac gcol find vm(xtop.col) at=100k
-meas ac gdac find vm(xtop.dacn) at=100k
-let share = 100 * gcol
-let dshare = 100 * gdac
-let match = 100 * (gcol / gdac - 1)
-echo "share_pct = $&share"
-echo "dac_share_pct = $&dshare"
-echo "dac_match_pct = $&match"
 .endc
 .end

@@ -1,31 +1,4 @@
-"""Comparator input-referred noise over its integration window, from the cnoise bench's .noise.
-
-An estimate: ngspice has no periodic noise analysis, and its devices are silent in transient.
-The cnoise bench biases the comparator at its decision-phase operating point (tail on, the
-integrating nodes held at their mid-integration level), runs .noise from the differential
-integrating-node output and writes the input-referred spectrum S(f) (one-sided, V/sqrt(Hz),
-ngspice's inoise_spectrum: output noise over the squared gain from the input source). It also
-measures the integration window T (from a clocked copy of the comparator, same corner and mode).
-
-During the window the pair's differential current is integrated on the integrating nodes, so
-what the latch receives is the input averaged over T. Averaging over T weights the input noise
-by the boxcar's power response,
-
-    sigma^2 = integral over f of S(f)^2 * sinc^2(pi f T) df,     sinc(x) = sin(x)/x,
-
-which for white noise S0 is S0^2 / (2 T): a noise bandwidth of 1/(2 T). The spectrum is
-interpolated (log-log) onto a dense grid that resolves the sinc's lobes; beyond the last
-analysed frequency nothing is added, and below the first one (the bench starts at 1 kHz, the
-record of about a hundred conversions) the slow noise counts as offset, not noise.
-
-Files in the run folder: cnoise_spectrum.txt (wrdata: frequency, inoise_spectrum; a header
-line) and cnoise_window.txt (one line: T in seconds, then the mode, 0 fast or 1 quiet).
-Run as `python3 -m hwmeas.noise [DIR]` (DIR defaults to $SIGNOFF_DIR); it prints
-
-    noise_mv = the rms input-referred noise over the window, mV
-
-and a note line, and exits non-zero, printing no figure, when a file is missing or garbled.
-"""
+"""Comparator input-referred noise over its integration window, from the cnoise bench."""
 
 import os
 import sys
@@ -121,10 +94,22 @@ def window_rms(f, s, t_int, points_per_lobe=16):
     return float(np.sqrt(np.trapezoid(density * weight, grid)))
 
 
+SIDES = ("lo", "hi")    # lowest and highest input common mode of a conversion
+
+
 def figures(folder):
-    f, s = read_spectrum(os.path.join(folder, "cnoise_spectrum.txt"))
-    t_int, mode = read_window(os.path.join(folder, "cnoise_window.txt"))
-    return {"noise_mv": window_rms(f, s, t_int) * 1e3}, t_int, mode
+    """noise_lo_mv and noise_hi_mv from the two common modes' files, and noise_mv, the worse."""
+    values, windows, modes = {}, {}, set()
+    for side in SIDES:
+        f, s = read_spectrum(os.path.join(folder, f"cnoise_spectrum_{side}.txt"))
+        t_int, mode = read_window(os.path.join(folder, f"cnoise_window_{side}.txt"))
+        values[f"noise_{side}_mv"] = window_rms(f, s, t_int) * 1e3
+        windows[side] = t_int
+        modes.add(mode)
+    if len(modes) != 1:
+        raise NoiseError(f"the two windows name different modes: {sorted(modes)}")
+    values["noise_mv"] = max(values[f"noise_{side}_mv"] for side in SIDES)
+    return values, windows, modes.pop()
 
 
 def main(argv=None):
@@ -134,13 +119,14 @@ def main(argv=None):
         print("noise: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        values, t_int, mode = figures(folder)
+        values, windows, mode = figures(folder)
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
+    spans = ", ".join(f"{windows[side] * 1e9:.1f} ns at the {side} common mode" for side in SIDES)
     print(f"note: noise_mv is an estimate from .noise (ngspice has no periodic noise analysis), "
-          f"{'quiet' if mode else 'fast'} mode, input-referred, sinc^2 weighting of a "
-          f"{t_int * 1e9:.1f} ns integration window")
+          f"{'quiet' if mode else 'fast'} mode, input-referred, sinc^2 weighting of the integration "
+          f"window ({spans}), the worse of the two common modes")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0

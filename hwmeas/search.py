@@ -1,18 +1,15 @@
-"""Threshold search and threshold errors for the SAR's decision levels.
+"""Threshold search steered by the SAR's own decisions.
 
 Threshold k lies between counts k-1 and k. With k-1 rows active the column node sits at
-V_COL = VCR + a*(k - 1/2) (a = VDDA*Cu/C_COL, one count), and the trial D = k compares it with
-V_DACN = a*k (the plan, section The count). The ideal decision flips at VCR = +a/2. The threshold
-error referred to the column node is the measured flip level less that ideal:
+V_COL = VCR + a*(k - 1/2), where a is one count, and trial D = k compares it with
+V_DACN = a*k, so the ideal decision flips at VCR = a/2. The threshold error at the column node
+is e_k = VCR*_k - a/2, positive when the threshold sits high.
 
-    e_k = VCR*_k - a/2
-
-A positive e_k means the threshold sits higher than the ideal half-count level.
-
-The search moves VCR only, within +-1 count of VSS, so that COL's reset switch sees the same
-conditions as DACN's (the plan's design review, DR11). Its first steps go to the root of a
-continuous figure f(VCR) that changes sign near where the decision flips; then the decisions
-alone close a bracket: the result is the midpoint of the tightest bracket of opposite decisions.
+Each conversion gives its VCR, its decision and a figure (the comparator's differential at
+mid-integration) that grows with the input. The figure's slope and the figure at which the
+decision flips are learnt from the run. Only the decisions close a bracket, and the search
+stops once a low and a high decision lie at most `width` apart. The edge of the bracket farther
+from the ideal level is the reported threshold.
 """
 
 import math
@@ -20,54 +17,58 @@ from dataclasses import dataclass, field
 
 
 class SearchError(ValueError):
-    """The inputs can't give a threshold: no bracket, a step outside the range, or a bad value."""
+    """No threshold from these inputs: no bracket, too wide a bracket, a bad value."""
 
 
 def _finite(*values):
     for value in values:
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SearchError(f"not a finite number: {value!r}")
-
-
-def secant(x0, f0, x1, f1):
-    """The root of the line through (x0, f0) and (x1, f1)."""
-    _finite(x0, f0, x1, f1)
-    if f1 == f0:
-        raise SearchError("secant step with equal values: the figure does not move with VCR")
-    return x1 - f1 * (x1 - x0) / (f1 - f0)
 
 
 @dataclass
 class Search:
-    """One threshold's search. Steps are (vcr, f, decided_high): decided_high is True when the
-    conversion returned k (the higher count), False when it returned k-1."""
+    """One threshold's search. Steps are (vcr, figure, decided_high), decided_high True when
+    the conversion returned k."""
 
-    step: float               # one count at the column node, V (the nominal a)
-    limit_counts: float = 1.0  # VCR stays within +-limit_counts * step of VSS
-    slope: float = 1.0         # the figure's change per volt of VCR, for the first step only
-    confirm: float = 20e-6     # V: the first step past the figure's root, towards the missing decision
-    figure_steps: int = 2      # steps placed by the figure (the ideal level, then its root)
+    step: float                  # one count at the column node, V
+    start: float = None          # first probe, V (default the ideal level a/2)
+    slope: float = None          # figure per volt of VCR from earlier thresholds, if known
+    flip_figure: float = 0.0     # figure at which the decision flips, from earlier thresholds
+    width: float = 0.5e-3        # V: the widest bracket accepted
+    limit_counts: float = 1.0    # VCR stays within +-1 count of VSS
+    max_steps: int = 12
     steps: list = field(default_factory=list)
+    trusted: bool = True         # False once a step placed by the figure decided against it
 
     def __post_init__(self):
-        _finite(self.step, self.limit_counts, self.slope, self.confirm)
-        if self.step <= 0 or self.slope <= 0 or self.confirm <= 0 or self.figure_steps < 1:
-            raise SearchError(f"one count, the slope and the confirming step must be positive and at least one "
-                              f"step placed by the figure: {self.step}, {self.slope}, {self.confirm}, {self.figure_steps}")
+        if self.start is None:
+            self.start = self.step / 2
+        _finite(self.step, self.start, self.flip_figure, self.width, self.limit_counts)
+        if self.slope is not None:
+            _finite(self.slope)
+        if self.step <= 0 or self.width <= 0 or self.limit_counts <= 0 or self.max_steps < 2:
+            raise SearchError(f"bad settings: step {self.step}, width {self.width}, "
+                              f"limit {self.limit_counts}, max_steps {self.max_steps}")
+        self._expected = None
 
     @property
     def bound(self):
         return self.limit_counts * self.step
 
-    def first(self):
-        """The ideal flip level: VCR = +a/2 with k-1 rows active."""
-        return self.step / 2
+    def _clip(self, vcr):
+        return max(-self.bound, min(self.bound, vcr))
 
-    def add(self, vcr, f, decided_high):
-        _finite(vcr, f)
+    def add(self, vcr, figure, decided_high):
+        _finite(vcr, figure)
+        if not isinstance(decided_high, bool):
+            raise SearchError(f"a decision must be True or False, not {decided_high!r}")
         if abs(vcr) > self.bound * (1 + 1e-9):
             raise SearchError(f"VCR {vcr * 1e3:.3f} mV is outside +-1 count ({self.bound * 1e3:.3f} mV)")
-        self.steps.append((vcr, f, bool(decided_high)))
+        if self._expected is not None and self._expected != decided_high:
+            self.trusted = False
+        self._expected = None
+        self.steps.append((vcr, figure, decided_high))
 
     def bracket(self):
         """(highest VCR that decided low, lowest VCR that decided high), either may be None."""
@@ -75,60 +76,121 @@ class Search:
         high = [vcr for vcr, _, high in self.steps if high]
         return (max(low) if low else None, min(high) if high else None)
 
-    def root(self):
-        """Where the figure crosses zero, from the latest two steps by secant (from one step, by
-        the slope given)."""
-        if len(self.steps) == 1:
-            vcr, f, _ = self.steps[0]
-            return vcr - f / self.slope
-        (x0, f0, _), (x1, f1, _) = self.steps[-2], self.steps[-1]
-        return secant(x0, f0, x1, f1) if f1 != f0 else x1
+    def local_slope(self):
+        """The figure's slope from this threshold's steps (least squares over distinct VCRs),
+        else the one given; None when neither is usable."""
+        vcrs = [v for v, _, _ in self.steps]
+        if len(self.steps) >= 2 and max(vcrs) - min(vcrs) >= self.width / 4:
+            mean_v = sum(vcrs) / len(vcrs)
+            mean_f = sum(f for _, f, _ in self.steps) / len(self.steps)
+            sxx = sum((v - mean_v) ** 2 for v in vcrs)
+            sxy = sum((v - mean_v) * (f - mean_f) for v, f, _ in self.steps)
+            slope = sxy / sxx
+        else:
+            slope = self.slope
+        return slope if slope is not None and slope > 0 else None
+
+    def predicted(self):
+        """VCR where the figure reaches the flip figure, from the step nearest the bracket."""
+        slope = self.local_slope()
+        if slope is None or not self.steps:
+            return None
+        low, high = self.bracket()
+        centre = (low + high) / 2 if low is not None and high is not None else self.steps[-1][0]
+        vcr, figure, _ = min(self.steps, key=lambda s: abs(s[0] - centre))
+        return vcr + (self.flip_figure - figure) / slope
+
+    def done(self):
+        low, high = self.bracket()
+        return low is not None and high is not None and abs(high - low) <= self.width * (1 + 1e-9)
 
     def next(self):
-        """The next VCR to try. First the ideal level; then steps to the root of the figure (by
-        the slope given, then by secant); then the decisions alone. From the tightest point on
-        the side of the last figure step's decision, a step by `confirm` (four times more for
-        each such step already taken) towards the other decision, until the other decision
-        lies within that distance; then bisection of the bracket. The figure misses the
-        latch's own offset, which the decisions find."""
+        """The VCR of the next conversion, or None once the bracket is closed."""
         if not self.steps:
-            return self.first()
-        if len(self.steps) < self.figure_steps:
-            return max(-self.bound, min(self.bound, self.root()))
+            return self._clip(self.start)
+        if self.done():
+            return None
+        if len(self.steps) >= self.max_steps:
+            raise SearchError(self._why_open())
         low, high = self.bracket()
-        above = self.steps[self.figure_steps - 1][2]   # the last figure step decided high
-        base = high if above else low
-        other = low if above else high
-        taken = len(self.steps) - self.figure_steps
-        size = self.confirm * 4 ** taken
-        if other is not None and abs(base - other) <= size:
-            guess = (low + high) / 2
-        else:
-            guess = base - size if above else base + size
-        return max(-self.bound, min(self.bound, guess))
+        if low is not None and high is not None and low > high:
+            raise SearchError(f"decisions crossed by {(low - high) * 1e6:.0f} uV, over the "
+                              f"{self.width * 1e6:.0f} uV accepted: a high decision at "
+                              f"{high * 1e3:.4f} mV below a low one at {low * 1e3:.4f} mV")
+        guess = self.predicted() if self.trusted else None
+        half = self.width / 2
 
-    def result(self):
-        """(flip, width, crossed): the flip level, the width of what is known of it, and whether
-        the decisions crossed. Normally the midpoint and width of the tightest bracket of
-        opposite decisions. Where a high decision lies below a low one (the decisions depend on
-        more than VCR: the circuit's history), the flip is the midpoint of the band between the
-        highest low and the lowest high decision, and the width is that band: crossed is True.
-        No decision of one kind is an error."""
+        # one side only: step across, by the figure or by growing steps
+        if low is None or high is None:
+            same = len(self.steps)
+            reach = half * 2 ** (same - 1)
+            if high is not None:
+                vcr = high - reach if guess is None else min(guess - half, high - half)
+                expected = False
+            else:
+                vcr = low + reach if guess is None else max(guess + half, low + half)
+                expected = True
+            vcr = self._clip(vcr)
+            if any(abs(vcr - v) < 1e-9 for v, _, _ in self.steps):
+                raise SearchError(self._why_open())
+            self._expected = expected if guess is not None else None
+            return vcr
+
+        # both sides: close on the figure's guess while it holds, else bisect
+        if guess is not None and low < guess < high:
+            below = min(guess - half, high - self.width)
+            above = max(guess + half, low + self.width)
+            if below <= low:
+                below = None
+            if above >= high:
+                above = None
+            options = []
+            if below is not None:
+                options.append((high - below, below, False))
+            if above is not None:
+                options.append((above - low, above, True))
+            if options:
+                _, vcr, expected = min(options)
+                self._expected = expected
+                return vcr
+        return (low + high) / 2
+
+    def _why_open(self):
         low, high = self.bracket()
         if low is None or high is None:
-            raise SearchError("no bracket: every step decided the same way; the threshold lies beyond +-1 count")
-        return (low + high) / 2, abs(high - low), low > high
+            side = "high" if low is None else "low"
+            return (f"no bracket: every one of {len(self.steps)} conversions decided {side}, the "
+                    f"threshold lies beyond +-1 count or the decisions do not follow VCR")
+        return (f"the bracket is still {abs(high - low) * 1e6:.0f} uV wide after "
+                f"{len(self.steps)} conversions (at most {self.width * 1e6:.0f} uV)")
+
+    def flip_figure_seen(self):
+        """The figure at the flip, from the two steps that close the bracket."""
+        low, high = self.bracket()
+        at_low = [f for v, f, h in self.steps if not h and v == low]
+        at_high = [f for v, f, h in self.steps if h and v == high]
+        return (at_low[-1] + at_high[-1]) / 2
+
+    def result(self):
+        """(flip, low, high, crossed): the final bracket and whether a high decision lies below a
+        low one (the decisions then depend on more than VCR). A bracket wider than the width
+        accepted, or none, is an error."""
+        low, high = self.bracket()
+        if low is None or high is None or not self.done():
+            raise SearchError(self._why_open())
+        return (low + high) / 2, low, high, low > high
 
 
-def threshold_error(flip_vcr, step):
-    """e_k = VCR* - a/2, in volts (see the module's text)."""
-    _finite(flip_vcr, step)
-    return flip_vcr - step / 2
+def threshold_error(low, high, step):
+    """The signed error of the bracket's edge farther from the ideal level a/2, in volts."""
+    _finite(low, high, step)
+    ideal = step / 2
+    return max(low - ideal, high - ideal, key=abs)
 
 
 def summarise(errors):
-    """From the signed errors of one sample, {k: e_k}: the worst magnitude and the mean (the
-    mean is the common part, mostly the comparator's offset; the plan's design review, DR7)."""
+    """From one sample's signed errors {k: e_k}: the worst magnitude, its k and the mean (the
+    common part, mostly the comparator's offset)."""
     if not errors:
         raise SearchError("no threshold errors")
     for value in errors.values():

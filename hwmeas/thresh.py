@@ -1,35 +1,22 @@
 """thresh: the SAR's 16 decision thresholds at the column node, one ngspice run a sample.
 
-The plan, section Benches, bench thresh, and the design review (DR3, DR7, DR9, DR11). A command
-bench: signoff runs it once for each corner and mismatch sample, with the models and seed in
-$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. It loads the whole analog top (humwell) with
-the thresh harness (hw_sar and a bench-only user in d_cosim) into one ngspice session:
+A command bench: signoff runs it once a corner and mismatch sample, with the models and seed in
+$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. The whole analog top runs with hw_sar and its
+bench user in d_cosim, in quiet mode. All ones are written, then threshold k = 1..16 is found
+with k-1 rows active by full conversions, each at a column reset level VCR chosen by
+hwmeas.search from the decisions so far. The figure of each conversion is v(DN) - v(DP) where
+the integrating nodes' common mode rises through VX in the decisive trial D = k.
 
-- all ones are written; then for each threshold k = 1..16, five full conversions with k-1 rows
-  active (the harness's fixed schedule: conversion m is accepted at rising edge 69 + 9 m);
-- before each conversion the column's reset level VCR (a port of humwell, driven here through
-  a source resistance) is set by the search of hwmeas.search, within +-1 count of VSS;
-- each conversion gives its count (k-1 or k: the decision at trial D = k) and a continuous
-  figure of that decision: the comparator's integrating-node differential v(DN) - v(DP) at the
-  moment their common mode rises through VX after CLKC falls in trial D = k (DN rises first for
-  a decision COL > DACN). It is linear in the input near the threshold and holds the input
-  pair's offset; the latch's own offset, which it misses, is found by the confirming steps;
-- the flip level VCR*_k is the midpoint of the tightest bracket of opposite decisions, and the
-  threshold error referred to the column node is e_k = VCR*_k - a/2 (hwmeas.search), where a
-  is one count at the column node, measured in this run from the column's voltage after the
-  plates settle with 15 rows active and with none.
-
-It prints worst_mv (the largest |e_k|: row threshold_error), e1_mv .. e16_mv (each signed error:
-the project's rows thresh_signed_k), mean_mv (the mean of e_k, mostly the comparator's offset;
-DR7), step_mv (a), width_uv (the widest final bracket, or band) and crossed (the number of
-thresholds whose decisions crossed: a high decision below a low one, so the decision depended on
-the conversion's history; the flip is then the middle of the band between them, and width_uv
-holds the band). A conversion that returns neither
-k-1 nor k, a missing vector, a search without a bracket or any ngspice error exits non-zero.
+It prints step_mv (one count, measured from the column with 15 rows and with none), e1_mv ..
+e16_mv (each threshold's signed error, the bracket's worse edge), mean_mv, worst_k, width_uv
+(the widest final bracket), crossed (thresholds whose decisions crossed within it),
+conversions and worst_mv. Any conversion outside k-1..k, a missing vector, an open bracket or
+an ngspice error exits non-zero with the reason.
 """
 
 import os
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -37,16 +24,23 @@ import numpy as np
 from hwmeas.ngshared import Session, SimulationError
 from hwmeas.search import Search, SearchError, summarise, threshold_error
 
-FIRST_EDGE = 69       # rising edge that accepts conversion 0 (the harness's schedule)
-SPACING = 9           # edges between conversions
-PER_THRESHOLD = 5     # conversions a threshold
+# SCHEDULE
+# conversion m is accepted at rising edge FIRST_EDGE + SPACING m; its trials show GN at edges
+# E + FIRST_TRIAL .. E + FIRST_TRIAL + 4 and fire at the falling edges after them; the count is
+# valid from edge E + FIRST_TRIAL + 5
+FIRST_EDGE = 69
+SPACING = 9
+FIRST_TRIAL = 2
+PERIOD = 4e-6          # quiet mode, 250 kHz
+
 THRESHOLDS = range(1, 17)
-FINAL_EDGE = 788      # fin
-VX = 0.3              # V: common mode of DP and DN at which the figure is read (mid-integration)
+WIDTH = 0.5e-3         # V: widest bracket accepted
+MAX_STEPS = 12         # conversions a threshold before the sample fails
+VX = 0.3               # V: integrating nodes' common mode where the figure is read
 COUNT_BITS = 5
 
-SAVES = ["v(xtop.col)", "v(xtop.dacn)", "v(vcr)", "v(clkc)", "v(xtop.xcomp.dn)", "v(xtop.xcomp.dp)",
-         "v(done)"] + [f"v(count{b})" for b in range(COUNT_BITS)]
+SAVES = ["v(xtop.col)", "v(vcr)", "v(xtop.xcomp.dn)", "v(xtop.xcomp.dp)"] + \
+    [f"v(count{b})" for b in range(COUNT_BITS)]
 
 
 def edge_time(edge, period):
@@ -139,22 +133,76 @@ def deck(root, work, header, netlist, vdd, vdda):
         f".include {netlist}",
         f".include {root}/cells/humwell.spice",
         *harness(root, work),
-        ".param per = 4u",
         f"vvdd vdd_s 0 {vdd}", "rvdd vdd_s vdd 1",
         f"vvddl vddl_s 0 {vdd}", "rvddl vddl_s vddl 1",
         f"vvdda vdda_s 0 pwl(0 0 2u {vdda})", "rvdda vdda_s vdda 1",
         "vvss VSS 0 0",
-        f"vclk clk_s 0 pulse(0 {vdd} 2u 2n 2n {2e-6 - 2e-9} 4u)", "rclk clk_s clk 100",
-        # VCR: the column's reset level, from a source through 1 kohm
+        f"vclk clk_s 0 pulse(0 {vdd} {PERIOD / 2} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD})", "rclk clk_s clk 100",
+        # column reset level and the bench user's next-threshold request, set by the search
         "vvcr vcr_s 0 dc 0", "rvcr vcr_s vcr 1k",
+        "vadv adv_s 0 dc 0", "radv adv_s adv 1k",
         "xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0",
         "+ x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0",
         "+ xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0",
         "+ rst ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout vcr dec vdda vdd VSS humwell",
-        f".tran 0.2u {FINAL_EDGE * 4e-6}",
+        f".tran {PERIOD / 20} 1",
         ".save " + " ".join(SAVES),
         ".end",
     ]
+
+
+def convert(session, m, k, vcr, advance, vdd, first):
+    """Conversion m at threshold k with the column reset at vcr: (count, figure, time)."""
+    edge = FIRST_EDGE + SPACING * m
+
+    # VCR and adv change between the two edges before the start, while RST is high
+    session.run_until(edge_time(edge - 1.5, PERIOD), first=first, overshoot=PERIOD / 4)
+    session.command(f"alter vvcr dc={vcr:.9g}")
+    session.command(f"alter vadv dc={vdd if advance else 0}")
+
+    j = decisive_trial(k)
+    t_fire = edge_time(edge + FIRST_TRIAL + j, PERIOD) + PERIOD / 2
+    t_done = edge_time(edge + FIRST_TRIAL + 5, PERIOD) + PERIOD / 4
+    time = session.run_until(t_done + PERIOD / 20, overshoot=PERIOD / 4)
+    got = count_at(session, t_done)
+    if got not in (k - 1, k):
+        raise SearchError(f"threshold {k}: a conversion at VCR {vcr * 1e3:.3f} mV returned {got}")
+    figure = figure_at(time, session.vector("v(xtop.xcomp.dn)"), session.vector("v(xtop.xcomp.dp)"),
+                       t_fire, t_fire + PERIOD / 2)
+    return got, figure, time
+
+
+def swing_at(session, time, m):
+    """COL above VCR just before the first trial of conversion m."""
+    edge = FIRST_EDGE + SPACING * m
+    t = edge_time(edge + FIRST_TRIAL, PERIOD) + PERIOD / 2 - PERIOD / 50
+    col = float(np.interp(t, time, session.vector("v(xtop.col)")))
+    return col - float(np.interp(t, time, session.vector("v(vcr)")))
+
+
+def search_all(session, vdd, nominal_step):
+    """Every threshold's search, each started at its neighbour's flip: {k: Search} and the
+    swing of COL with none and with 15 rows active."""
+    searches, swing = {}, {}
+    m = 0
+    start, slope, flip_figure = None, None, 0.0
+    for k in THRESHOLDS:
+        search = Search(nominal_step, start=start, slope=slope, flip_figure=flip_figure,
+                        width=WIDTH, max_steps=MAX_STEPS)
+        searches[k] = search
+        while (vcr := search.next()) is not None:
+            advance = k > 1 and not search.steps
+            got, figure, time = convert(session, m, k, vcr, advance, vdd, first=(m == 0))
+            search.add(vcr, figure, got == k)
+            print(f"# threshold {k}: VCR {vcr * 1e3:+.4f} mV -> count {got}, figure {figure * 1e3:+.4f} mV",
+                  file=sys.stderr, flush=True)
+            if k in (1, 16) and len(search.steps) == 1:
+                swing[k - 1] = swing_at(session, time, m)
+            m += 1
+        start = search.result()[0]
+        slope = search.local_slope() or slope
+        flip_figure = search.flip_figure_seen()
+    return searches, swing, m
 
 
 def main():
@@ -169,59 +217,22 @@ def main():
     if quiet != 1:
         sys.exit("thresh: the harness runs quiet mode only (the row sets quiet = 1)")
     root = Path(__file__).resolve().parent.parent
-    period = 4e-6
     os.chdir(work)
     try:
         lines = deck(root, work, header, netlist, vdd, vdda)
     except SimulationError as error:
         sys.exit(f"thresh: {error}")
+    began = clock.process_time()
     session = Session(lines, work / "ngspice.log")
     try:
-        nominal_step = vdda * 0.9 / 16   # first guesses only; the error uses the measured step
-        # the figure is the pair's output differential: about 10 times the input (the pair's
-        # gain before the latch, from the comparator's cnoise bench), used for the step after
-        # the ideal level; the decisions do the rest
-        # confirming steps of 0.5 mV, then 2 mV: the decision can lie over a millivolt from the
-        # figure's zero (the latch's own offset and the history the decisions show)
-        searches = {k: Search(nominal_step, slope=10.0, confirm=0.5e-3) for k in THRESHOLDS}
-        swing = {}
-        first = True
-        for m in range(len(THRESHOLDS) * PER_THRESHOLD):
-            k = m // PER_THRESHOLD + 1
-            edge = FIRST_EDGE + SPACING * m
-            search = searches[k]
-            vcr = search.next()
-            # VCR moves half a cycle after the last conversion's count is out (edge E-2 of
-            # this one), while RST is still low, and reaches COL through the column reset from
-            # edge E-1 to E+1
-            session.run_until(edge_time(edge - 1.5, period), first=first, overshoot=period / 4)
-            first = False
-            session.command(f"alter vvcr dc={vcr:.9g}")
-            # the plates settle in cycle E+1; the first trial fires at the falling edge in E+2
-            t_first = edge_time(edge + 2, period) + period / 2
-            j = decisive_trial(k)
-            t_fire = edge_time(edge + 2 + j, period) + period / 2
-            # count and done are valid from edge E+7 to E+8
-            t_done = edge_time(edge + 7, period) + period / 4
-            time = session.run_until(t_done + period / 20, overshoot=period / 4)
-            got = count_at(session, t_done)
-            if got not in (k - 1, k):
-                raise SearchError(f"threshold {k}: a conversion at VCR {vcr * 1e3:.3f} mV returned {got}")
-            f = figure_at(time, session.vector("v(xtop.xcomp.dn)"), session.vector("v(xtop.xcomp.dp)"),
-                          t_fire, t_fire + period / 2)
-            search.add(vcr, f, got == k)
-            print(f"# threshold {k}: VCR {vcr * 1e3:+.4f} mV -> count {got}, figure {f * 1e3:+.4f} mV",
-                  file=sys.stderr, flush=True)
-            if k in (1, 16) and m % PER_THRESHOLD == 0:
-                col = float(np.interp(t_first - period / 50, time, session.vector("v(xtop.col)")))
-                ref = float(np.interp(t_first - period / 50, time, session.vector("v(vcr)")))
-                swing[k - 1] = col - ref
+        # the nominal count (share 0.9 of VDDA over 16) only bounds VCR; errors use the measured one
+        searches, swing, conversions = search_all(session, vdd, vdda * 0.9 / 16)
         step = (swing[15] - swing[0]) / 15
         errors, widths, crossed = {}, [], 0
         for k, search in searches.items():
-            flip, width, cross = search.result()
-            errors[k] = threshold_error(flip, step)
-            widths.append(width)
+            _, low, high, cross = search.result()
+            errors[k] = threshold_error(low, high, step)
+            widths.append(abs(high - low))
             crossed += cross
         summary = summarise(errors)
     except (SearchError, SimulationError) as error:
@@ -235,6 +246,8 @@ def main():
     print(f"worst_k = {summary['worst_k']}")
     print(f"width_uv = {max(widths) * 1e6:.3f}")
     print(f"crossed = {crossed}")
+    print(f"conversions = {conversions}")
+    print(f"cpu_min = {(clock.process_time() - began) / 60:.2f}")
     print(f"worst_mv = {summary['worst'] * 1e3:.5f}")
 
 

@@ -1,4 +1,4 @@
-"""Tests of the comparator noise integration (hwmeas.noise): known answers, bad inputs."""
+"""Tests of the comparator noise integration with known answers and bad inputs."""
 
 import math
 import os
@@ -69,33 +69,43 @@ def test_negative_or_zero_density_is_refused():
         window_rms(F, s, 100e-9)
 
 
-def test_the_white_case_files_give_the_known_figure():
-    values, t_int, mode = figures(os.path.join(CASES, "noise_white"))
-    assert t_int == pytest.approx(100e-9)
+def test_the_worse_common_mode_is_the_figure_in_both_orders():
+    values, windows, mode = figures(os.path.join(CASES, "noise_white"))
+    assert windows == {"lo": pytest.approx(100e-9), "hi": pytest.approx(100e-9)}
     assert mode == 0
-    assert values["noise_mv"] == pytest.approx(white_rms(2e-8, 100e-9) * 1e3, rel=3e-3)
+    assert values["noise_lo_mv"] == pytest.approx(white_rms(2e-8, 100e-9) * 1e3, rel=3e-3)
+    assert values["noise_hi_mv"] == pytest.approx(white_rms(3e-8, 100e-9) * 1e3, rel=3e-3)
+    assert values["noise_mv"] == values["noise_hi_mv"]
+    values, _, mode = figures(os.path.join(CASES, "noise_white_lo_worse"))
+    assert mode == 1
+    assert values["noise_mv"] == values["noise_lo_mv"] == pytest.approx(white_rms(3e-8, 100e-9) * 1e3, rel=3e-3)
 
 
-def test_main_prints_the_figure_and_a_note(capsys):
+def test_main_prints_the_figures_and_a_note(capsys):
     assert main([os.path.join(CASES, "noise_white")]) == 0
     out = capsys.readouterr().out
     assert "estimate from .noise" in out
-    line = [row for row in out.splitlines() if row.startswith("noise_mv = ")]
-    assert len(line) == 1
-    assert float(line[0].split("=")[1]) == pytest.approx(0.044721, rel=3e-3)
+    printed = dict(row.split(" = ") for row in out.splitlines() if " = " in row)
+    assert float(printed["noise_mv"]) == pytest.approx(0.067082, rel=3e-3)
+    assert float(printed["noise_lo_mv"]) == pytest.approx(0.044721, rel=3e-3)
 
 
 def test_a_garbled_spectrum_fails_with_no_figure(capsys):
     with pytest.raises(NoiseError, match="not numbers"):
-        read_spectrum(os.path.join(CASES, "noise_garbled", "cnoise_spectrum.txt"))
+        read_spectrum(os.path.join(CASES, "noise_garbled", "cnoise_spectrum_lo.txt"))
     assert main([os.path.join(CASES, "noise_garbled")]) == 1
     assert "noise_mv" not in capsys.readouterr().out
 
 
 def test_a_missing_window_fails_with_no_figure(capsys):
     with pytest.raises(NoiseError, match="no such file"):
-        read_window(os.path.join(CASES, "noise_nowindow", "cnoise_window.txt"))
+        read_window(os.path.join(CASES, "noise_nowindow", "cnoise_window_hi.txt"))
     assert main([os.path.join(CASES, "noise_nowindow")]) == 1
+    assert "noise_mv" not in capsys.readouterr().out
+
+
+def test_windows_of_two_modes_fail(capsys):
+    assert main([os.path.join(CASES, "noise_modes_differ")]) == 1
     assert "noise_mv" not in capsys.readouterr().out
 
 

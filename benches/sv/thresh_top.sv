@@ -1,16 +1,4 @@
-// thresh_top: the user of the thresh bench (bench-only), around hw_sar, for d_cosim in ngspice.
-//
-// One input vector [clk quiet dec], one output vector: the IP's lines (as func_top), then
-// count[4:0], done, conv, fin.
-// Sequence (the plan, section Benches, thresh): rst_n low over the first RESET_CYCLES rising
-// edges; all ones written; then for k = 1..16, S = 5 conversions with k - 1 rows active
-// (x = 2^(k-1) - 1), one start accepted every 9 rising edges, so that the deck's controller
-// can move the column's reset level VCR between conversions. The count and done of each
-// conversion leave on the bench's outputs (valid while done is high, in the conversion's
-// cycle 7); conv is high from each accepting edge to the edge after cycle 7. The counts are
-// not judged here: VCR moves them on purpose. fin rises at the edge after the last cycle 7.
-// Conversion m (0..79) is accepted at edge FIRST + 9 m: see the schedule in the harness's
-// notes.
+// thresh_top: the bench's user of hw_sar for the threshold search in d_cosim.
 
 `timescale 1ns / 1ps
 
@@ -18,6 +6,7 @@ module thresh_top (
     input  logic        clk,
     input  logic        quiet,
     input  logic        dec,
+    input  logic        adv,        // sampled before each start: next threshold
     output logic [15:0] wl,
     output logic [15:0] xr,
     output logic [15:0] xb,
@@ -30,12 +19,11 @@ module thresh_top (
     output logic        dout,
     output logic [4:0]  count,
     output logic        done,
-    output logic        conv,
-    output logic        fin
+    output logic        conv,       // from each accepting edge to the edge after done
+    output logic        fin         // adv seen after threshold 16
 );
     parameter int RESET_CYCLES = 4;
-    parameter int PERIOD = 9;                   // rising edges from one start to the next
-    parameter int S = 5;                        // conversions a threshold
+    parameter int PERIOD = 9;       // rising edges from one start to the next
 
     logic ready;
     sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofsn, .gn, .clkc, .qen, .wen, .dout,
@@ -46,21 +34,26 @@ module thresh_top (
     end
 
     int unsigned first, e, m = 0;
+    int          k = 1;
     logic [4:0]  n;
 
+    // Threshold k converts with k - 1 rows active. The deck sets adv between the two edges
+    // before each start, so that it can choose each conversion's threshold from the last one.
     initial begin
         u.reset_for(RESET_CYCLES);
         for (int a = 0; a < 16; a++) u.write_bit(a, 1'b1);
-        for (int k = 1; k <= 16; k++) begin
-            for (int s = 0; s < S; s++) begin
-                if (m > 0) u.until_edge(first + PERIOD * m);
-                u.begin_convert((17'd1 << (k - 1)) - 1, e);
-                if (m == 0) first = e;
-                conv <= 1'b1;
-                u.end_convert(n);
-                conv <= 1'b0;
-                m++;
+        forever begin
+            if (m > 0) begin
+                u.until_edge(first + PERIOD * m);
+                if (adv === 1'b1) k++;
             end
+            if (k > 16) break;
+            u.begin_convert((17'd1 << (k - 1)) - 1, e);
+            if (m == 0) first = e;
+            conv <= 1'b1;
+            u.end_convert(n);
+            conv <= 1'b0;
+            m++;
         end
         fin <= 1'b1;
     end

@@ -66,7 +66,8 @@ module tb_tops;
     wire [15:0] t_wl, t_xr, t_xb;
     wire [4:0]  t_gn, t_count;
     wire        t_rst, t_ofsn, t_clkc, t_qen, t_wen, t_dout, t_done, t_conv, t_fin, t_dec;
-    thresh_top th (clk_q, 1'b1, t_dec, t_wl, t_xr, t_xb, t_rst, t_ofsn, t_gn, t_clkc, t_qen, t_wen,
+    logic       t_adv = 1'b0;        // five conversions a threshold, as a search might ask
+    thresh_top th (clk_q, 1'b1, t_dec, t_adv, t_wl, t_xr, t_xb, t_rst, t_ofsn, t_gn, t_clkc, t_qen, t_wen,
                    t_dout, t_count, t_done, t_conv, t_fin);
     tb_analog at (t_wl, t_xr, t_xb, t_rst, t_ofsn, t_clkc, t_wen, t_dout, t_gn, t_dec);
 
@@ -104,6 +105,7 @@ module tb_tops;
         if (t_count != m / 5) fail($sformatf("thresh conversion %0d: count %0d, expected %0d", m, t_count, m / 5));
         if (m < 2 || m == 79) $display("thresh_conv%0d_done_edge = %0d", m, eq);
         m++;
+        t_adv <= (m % 5 == 0);
     end
 
     initial begin

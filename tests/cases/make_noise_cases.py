@@ -1,0 +1,56 @@
+"""Writes the cnoise test cases in this folder: python3 tests/cases/make_noise_cases.py"""
+
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+F = np.logspace(3, 10, 141)
+
+
+def spectrum(case, side, level, garble_row=None):
+    rows = [" frequency                inoise_spectrum"]
+    rows += [f" {f:.15e}  {level:.15e}" for f in F]
+    if garble_row is not None:
+        rows[garble_row] = " 1.000000000000000e+05  nan-ish"
+    with open(os.path.join(HERE, case, f"cnoise_spectrum_{side}.txt"), "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+
+
+def window(case, side, t_int, mode):
+    with open(os.path.join(HERE, case, f"cnoise_window_{side}.txt"), "w") as handle:
+        handle.write(f"{t_int:e} {mode}\n")
+
+
+def main():
+    for case in ("noise_white", "noise_white_lo_worse", "noise_garbled", "noise_nowindow", "noise_modes_differ"):
+        os.makedirs(os.path.join(HERE, case), exist_ok=True)
+        for name in os.listdir(os.path.join(HERE, case)):
+            os.remove(os.path.join(HERE, case, name))
+
+    # white densities, the high common mode worse, then the low one
+    spectrum("noise_white", "lo", 2e-8)
+    spectrum("noise_white", "hi", 3e-8)
+    window("noise_white", "lo", 100e-9, 0)
+    window("noise_white", "hi", 100e-9, 0)
+    spectrum("noise_white_lo_worse", "lo", 3e-8)
+    spectrum("noise_white_lo_worse", "hi", 2e-8)
+    window("noise_white_lo_worse", "lo", 100e-9, 1)
+    window("noise_white_lo_worse", "hi", 100e-9, 1)
+
+    # broken runs
+    spectrum("noise_garbled", "lo", 2e-8, garble_row=40)
+    spectrum("noise_garbled", "hi", 2e-8)
+    window("noise_garbled", "lo", 100e-9, 1)
+    window("noise_garbled", "hi", 100e-9, 1)
+    spectrum("noise_nowindow", "lo", 2e-8)
+    spectrum("noise_nowindow", "hi", 2e-8)
+    window("noise_nowindow", "lo", 100e-9, 1)
+    spectrum("noise_modes_differ", "lo", 2e-8)
+    spectrum("noise_modes_differ", "hi", 2e-8)
+    window("noise_modes_differ", "lo", 100e-9, 0)
+    window("noise_modes_differ", "hi", 100e-9, 1)
+
+
+if __name__ == "__main__":
+    main()
