@@ -1,16 +1,4 @@
-"""Threshold search steered by the SAR's own decisions.
-
-Threshold k lies between counts k-1 and k. With k-1 rows active the column node sits at
-V_COL = VCR + a*(k - 1/2), where a is one count, and trial D = k compares it with
-V_DACN = a*k, so the ideal decision flips at VCR = a/2. The threshold error at the column node
-is e_k = VCR*_k - a/2, positive when the threshold sits high.
-
-Each conversion gives its VCR, its decision and a figure (the comparator's differential at
-mid-integration) that grows with the input. The figure's slope and the figure at which the
-decision flips are learnt from the run. Only the decisions close a bracket, and the search
-stops once a low and a high decision lie at most `width` apart. The edge of the bracket farther
-from the ideal level is the reported threshold.
-"""
+"""Threshold search steered by the SAR's own decisions."""
 
 import math
 from dataclasses import dataclass, field
@@ -28,8 +16,12 @@ def _finite(*values):
 
 @dataclass
 class Search:
-    """One threshold's search. Steps are (vcr, figure, decided_high), decided_high True when
-    the conversion returned k."""
+    """One threshold's search over the column reset level VCR.
+
+    Threshold k is converted with k-1 rows active, so its ideal flip lies at VCR = a/2 for a
+    count a. Each step is (vcr, figure, decided_high), decided_high True when the conversion
+    returned k. The figure grows with the input, and its slope and its value at the flip come
+    from the run. It only places steps, and the decisions alone close the bracket."""
 
     step: float                  # one count at the column node, V
     start: float = None          # first probe, V (default the ideal level a/2)
@@ -182,7 +174,8 @@ class Search:
 
 
 def threshold_error(low, high, step):
-    """The signed error of the bracket's edge farther from the ideal level a/2, in volts."""
+    """The signed error at the column node of the bracket's edge farther from the ideal level
+    a/2, in volts, positive for a threshold that sits high."""
     _finite(low, high, step)
     ideal = step / 2
     return max(low - ideal, high - ideal, key=abs)

@@ -1,18 +1,4 @@
-"""thresh: the SAR's 16 decision thresholds at the column node, one ngspice run a sample.
-
-A command bench: signoff runs it once a corner and mismatch sample, with the models and seed in
-$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. The whole analog top runs with hw_sar and its
-bench user in d_cosim, in quiet mode. All ones are written, then threshold k = 1..16 is found
-with k-1 rows active by full conversions, each at a column reset level VCR chosen by
-hwmeas.search from the decisions so far. The figure of each conversion is v(DN) - v(DP) where
-the integrating nodes' common mode rises through VX in the decisive trial D = k.
-
-It prints step_mv (one count, measured from the column with 15 rows and with none), e1_mv ..
-e16_mv (each threshold's signed error, the bracket's worse edge), mean_mv, worst_k, width_uv
-(the widest final bracket), crossed (thresholds whose decisions crossed within it),
-conversions and worst_mv. Any conversion outside k-1..k, a missing vector, an open bracket or
-an ngspice error exits non-zero with the reason.
-"""
+"""thresh: the SAR's 16 decision thresholds at the column node, one ngspice run a sample."""
 
 import os
 import sys
@@ -206,6 +192,11 @@ def search_all(session, vdd, nominal_step):
 
 
 def main():
+    """Prints step_mv (one count at the column node, from 15 rows and none), e1_mv .. e16_mv,
+    mean_mv, worst_k, width_uv (the widest final bracket), crossed (thresholds whose decisions
+    crossed inside it), conversions, cpu_min and worst_mv. Exits non-zero with the reason when
+    a conversion returns neither k-1 nor k, a vector is missing, a bracket stays open or
+    ngspice fails."""
     env = os.environ
     try:
         work = Path(env["SIGNOFF_DIR"])
