@@ -35,6 +35,7 @@ vvss VSS 0 0
 vrstin rstin VSS pwl(0 0 1u 0 1.001u {vdd})
 vxbin xbin VSS pwl(0 0 5u 0 5.001u {vdd})
 vofsin ofsin VSS pwl(0 0 2u 0 2.001u {vdd})
+vofsbin ofsbin VSS pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vxin xin VSS pwl(0 {vdd} 5.05u {vdd} 5.051u 0)
 vgnin gnin VSS pwl(0 0 5u 0 5.001u {vdd})
 vhiin hiin VSS {vdd}
@@ -43,6 +44,7 @@ vqin qin VSS {(1 - quiet) * vdd}
 * GATE LINES
 xlrst rstin VSS VSS vddl vddl rst sky130_fd_sc_hd__inv_1
 xlofs ofsin VSS VSS vddl vddl ofsn sky130_fd_sc_hd__inv_1
+xlofsb ofsbin VSS VSS vddl vddl ofs sky130_fd_sc_hd__inv_1
 xlqen qin VSS VSS vddl vddl qen sky130_fd_sc_hd__inv_1
 xlclk hiin VSS VSS vddl vddl clkc sky130_fd_sc_hd__inv_2
 xllo hiin VSS VSS vddl vddl lo sky130_fd_sc_hd__inv_1
@@ -89,7 +91,7 @@ xlxb0 xbin VSS VSS vddl vddl xb0 sky130_fd_sc_hd__inv_1
 xtop lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0
-+ rst ofsn gn4 gn3 gn2 gn1 gn0 clkc qen lo lo VSS dec vdda vdd VSS humwell
++ rst ofs ofsn gn4 gn3 gn2 gn1 gn0 clkc qen lo lo VSS dec vdda vdd VSS humwell
 xldec dec VSS VSS vddl vddl decb sky130_fd_sc_hd__inv_1
 
 * COMPARATOR AT ITS DECISION-PHASE LOAD

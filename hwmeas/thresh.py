@@ -14,9 +14,9 @@ from hwmeas.search import Search, SearchError, summarise, threshold_error
 # conversion m is accepted at rising edge FIRST_EDGE + SPACING m; its trials show GN at edges
 # E + FIRST_TRIAL .. E + FIRST_TRIAL + 4 and fire at the falling edges after them; the count is
 # valid from edge E + FIRST_TRIAL + 5
-FIRST_EDGE = 69
-SPACING = 9
-FIRST_TRIAL = 2
+FIRST_EDGE = 74
+SPACING = 10
+FIRST_TRIAL = 3
 PERIOD = 4e-6          # quiet mode, 250 kHz
 
 THRESHOLDS = range(1, 17)
@@ -130,7 +130,7 @@ def deck(root, work, header, netlist, vdd, vdda):
         "xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0",
         "+ x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0",
         "+ xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0",
-        "+ rst ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout vcr dec vdda vdd VSS humwell",
+        "+ rst ofs ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout vcr dec vdda vdd VSS humwell",
         f".tran {PERIOD / 20} 1",
         ".save " + " ".join(SAVES),
         ".end",

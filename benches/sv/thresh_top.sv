@@ -11,6 +11,7 @@ module thresh_top (
     output logic [15:0] xr,
     output logic [15:0] xb,
     output logic        rst,
+    output logic        ofs,
     output logic        ofsn,
     output logic [4:0]  gn,
     output logic        clkc,
@@ -23,10 +24,10 @@ module thresh_top (
     output logic        fin         // adv seen after threshold 16
 );
     parameter int RESET_CYCLES = 4;
-    parameter int PERIOD = 9;       // rising edges from one start to the next
+    parameter int PERIOD = 10;      // rising edges from one start to the next
 
     logic ready;
-    sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofsn, .gn, .clkc, .qen, .wen, .dout,
+    sar_user u (.clk, .quiet, .dec, .wl, .xr, .xb, .rst, .ofs, .ofsn, .gn, .clkc, .qen, .wen, .dout,
                 .count, .done, .ready);
 
     initial begin
