@@ -25,6 +25,13 @@ MAX_STEPS = 12         # conversions a threshold before the sample fails
 VX = 0.3               # V: integrating nodes' common mode where the figure is read
 COUNT_BITS = 5
 
+# SIMULATION
+# The comparator's output latch holds a few femtocoulombs, far below ngspice's default charge
+# tolerance (1e-14 C), so with the default the step control never sees that latch and it
+# changed state within one step while neither input drove it. A tighter tolerance keeps it.
+OPTIONS = ".options chgtol=1e-16"
+MAX_STEP = PERIOD / 20
+
 SAVES = ["v(xtop.col)", "v(vcr)", "v(xtop.xcomp.dn)", "v(xtop.xcomp.dp)"] + \
     [f"v(count{b})" for b in range(COUNT_BITS)]
 
@@ -131,7 +138,8 @@ def deck(root, work, header, netlist, vdd, vdda):
         "+ x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0",
         "+ xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0",
         "+ rst ofs ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout vcr dec vdda vdd VSS humwell",
-        f".tran {PERIOD / 20} 1",
+        OPTIONS,
+        f".tran {MAX_STEP} 1",
         ".save " + " ".join(SAVES),
         ".end",
     ]
