@@ -52,3 +52,30 @@ def test_figure_without_a_crossing_fails():
         figure_at(t, high, low, 0.0, 100e-9, level=5.0)
     with pytest.raises(SearchError, match="too few"):
         figure_at(t, high, low, 200e-9, 300e-9)
+
+
+def test_search_all_advances_once_a_threshold_and_finds_each_flip(monkeypatch):
+    # a noiseless stand-in: threshold k flips at VCR = 12 mV + 0.1 mV k, the latch 0.3 mV off
+    # the figure's zero, and the figure 5.5 times the input
+    import hwmeas.thresh as thresh
+
+    calls = []
+
+    def convert(session, m, k, vcr, advance, vdd, first):
+        calls.append((m, k, advance, first))
+        flip = 0.012 + 1e-4 * k
+        figure = 5.5 * (vcr - flip + 0.3e-3)
+        return (k if vcr > flip else k - 1), figure, None
+
+    monkeypatch.setattr(thresh, "convert", convert)
+    monkeypatch.setattr(thresh, "swing_at", lambda session, time, m: 0.0)
+    searches, swing, conversions = thresh.search_all(None, 1.8, 0.024)
+    assert conversions == len(calls) <= 16 * 4
+    assert [m for m, _, _, _ in calls] == list(range(conversions))
+    assert [first for _, _, _, first in calls] == [True] + [False] * (conversions - 1)
+    for k in range(1, 17):
+        mine = [advance for _, kk, advance, _ in calls if kk == k]
+        assert mine == [k > 1] + [False] * (len(mine) - 1)
+        _, low, high, crossed = searches[k].result()
+        assert low < 0.012 + 1e-4 * k < high and high - low <= 0.5e-3 and not crossed
+    assert set(swing) == {0, 15}
