@@ -95,11 +95,14 @@ xtop lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 xldec dec VSS VSS vddl vddl decb sky130_fd_sc_hd__inv_1
 
 * COMPARATOR AT ITS DECISION-PHASE LOAD
-* CLKC stays low (tail on) and the integrating nodes are held at a mid-integration level
-* through bench-only inductors, so INP and INN load COL and DACN as during a decision.
+* CLKC stays low (tail on), the integrating nodes are held at a mid-integration level and the
+* latch outputs at VSS, as they are then, through bench-only inductors. Held outputs keep the
+* completion from cutting the tail, so INP and INN load COL and DACN as during a decision.
 vmid mid VSS 0.3
 lbp mid xtop.xcomp.DP 1u
 lbn mid xtop.xcomp.DN 1u
+lbh VSS xtop.xcomp.OH 1u
+lbl VSS xtop.xcomp.OL 1u
 
 * BITS HOLD 1
 .ic v(xtop.xcol.xbit0.q)={vdda} v(xtop.xcol.xbit0.qb)=0 v(xtop.xcol.xbit0.b1)=0 v(xtop.xcol.xbit0.b2)={vdda}
