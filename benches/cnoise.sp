@@ -1,17 +1,13 @@
 cnoise: input-referred noise of hw_comp over its integration window (estimate from .noise)
 
-* ngspice has no periodic noise analysis and its devices are silent in transient, so the figure
-* is an estimate from .noise at the decision phase's operating point, run at the lowest and the
-* highest input common mode of a conversion. Lowest is the offset's half count over VCR = VSS at
-* VDDA 0.45 V, highest the 16.5-count level at VDDA 0.55 V, both with the column's share.
-* xt is clocked with real edges; its second decision at +-0.25 mV gives the integration window T
-* (integrating nodes' common mode leaving reset through 20 mV, to the latch outputs' common mode
-* rising through 50 mV) and the integrating nodes' level halfway through it.
-* xn sits in that state: CLKC low and DP, DN held at that level through bench-only inductors.
-* hwmeas.noise weights each input-referred spectrum with the window's sinc^2.
+* An estimate from .noise: ngspice has no periodic noise analysis and its devices are silent
+* in transient. The decision phase is biased at the lowest input common mode of a conversion
+* (the offset's half count over VCR = VSS at VDDA 0.45 V) and at the highest (the 16.5-count
+* level at VDDA 0.55 V), and noise_mv is the worse.
 * xn.DP and xn.DN are reached by name inside hw_comp, so a drawn hw_comp must keep those labels.
 
 .options sparse
+* the column's share, 16 Cu / C_COL (colshare at tt)
 .param share = 0.936
 .param cm_low = {0.5 * 0.45 * share / 16}
 .param cm_high = {16.5 * 0.55 * share / 16}
@@ -30,7 +26,8 @@ vqin qin 0 {quiet*vdd}
 xbq qin 0 0 vddl vddl QEN sky130_fd_sc_hd__buf_2
 
 * CLOCKED COPY
-* CLKC high until 100 ns, then 1 MHz (fast) or 250 kHz (quiet) through a kit buffer
+* Its second decision at +-0.25 mV gives the window T (integrating nodes leaving reset through
+* 20 mV, to the latch outputs rising through 50 mV) and their level halfway through it.
 vck ck 0 pulse({vdd} 0 100n 1n 1n {0.5u + 1.5u*quiet} {1u + 3u*quiet})
 xbc ck 0 0 vddl vddl CLKT sky130_fd_sc_hd__buf_2
 vtp tp 0 {cm_low + 0.25m}
@@ -44,6 +41,7 @@ xt INPT INNT CLKT QEN DECT vddt 0 hw_comp
 xlt DECT 0 0 vddl vddl DECTB sky130_fd_sc_hd__inv_1
 
 * NOISE COPY
+* held in that state, CLKC low, for .noise from v(DP, DN) to the input
 vckn ckn 0 0
 xbcn ckn 0 0 vddl vddl CLKN sky130_fd_sc_hd__buf_2
 vinp ip 0 dc {cm_low} ac 1
