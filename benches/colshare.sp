@@ -34,6 +34,7 @@ vofsbin ofsbin VSS pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vxin xin VSS pwl(0 {vdd} 5.05u {vdd} 5.051u 0)
 vgnin gnin VSS pwl(0 0 5u 0 5.001u {vdd})
 vhiin hiin VSS {vdd}
+vclkin clkin VSS pwl(0 0 0.5u 0 0.501u {vdd})
 vqin qin VSS {(1 - quiet) * vdd}
 
 * GATE LINES
@@ -41,7 +42,7 @@ xlrst rstin VSS VSS vddl vddl rst sky130_fd_sc_hd__inv_1
 xlofs ofsin VSS VSS vddl vddl ofsn sky130_fd_sc_hd__inv_1
 xlofsb ofsbin VSS VSS vddl vddl ofs sky130_fd_sc_hd__inv_1
 xlqen qin VSS VSS vddl vddl qen sky130_fd_sc_hd__inv_1
-xlclk hiin VSS VSS vddl vddl clkc sky130_fd_sc_hd__inv_2
+xlclk clkin VSS VSS vddl vddl clkc sky130_fd_sc_hd__inv_2
 xllo hiin VSS VSS vddl vddl lo sky130_fd_sc_hd__inv_1
 xlgn4 gnin VSS VSS vddl vddl gn4 sky130_fd_sc_hd__inv_2
 xlgn3 gnin VSS VSS vddl vddl gn3 sky130_fd_sc_hd__inv_2
@@ -90,14 +91,15 @@ xtop lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 xldec dec VSS VSS vddl vddl decb sky130_fd_sc_hd__inv_1
 
 * COMPARATOR AT ITS DECISION-PHASE LOAD
-* CLKC stays low (tail on), the integrating nodes are held at a mid-integration level and the
-* latch outputs at VSS, as they are then, through bench-only inductors. Held outputs keep the
-* completion from cutting the tail, so INP and INN load COL and DACN as during a decision.
+* CLKC falls at 0.5 us after a reset and stays low (tail on). The integrating nodes are held
+* at a mid-integration level and the latch outputs at VSS, as they are then, through 1 ohm,
+* which keeps the completion from cutting the tail. INP and INN then load COL and DACN as
+* during a decision. Inductive holds rang with the nodes' capacitance and slowed the run.
 vmid mid VSS 0.3
-lbp mid xtop.xcomp.DP 1u
-lbn mid xtop.xcomp.DN 1u
-lbh VSS xtop.xcomp.OH 1u
-lbl VSS xtop.xcomp.OL 1u
+rhp mid xtop.xcomp.DP 1
+rhn mid xtop.xcomp.DN 1
+rhh VSS xtop.xcomp.OH 1
+rhl VSS xtop.xcomp.OL 1
 
 * BITS HOLD 1
 .ic v(xtop.xcol.xbit0.q)={vdda} v(xtop.xcol.xbit0.qb)=0 v(xtop.xcol.xbit0.b1)=0 v(xtop.xcol.xbit0.b2)={vdda}
