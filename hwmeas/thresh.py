@@ -202,7 +202,7 @@ def search_all(session, vdd, nominal_step):
 def main():
     """Prints step_mv (one count at the column node, from 15 rows and none), e1_mv .. e16_mv,
     mean_mv, worst_k, width_uv (the widest final bracket), crossed (thresholds whose decisions
-    crossed inside it), conversions, cpu_min and worst_mv. Exits non-zero with the reason when
+    crossed inside it), conversions and worst_mv. Exits non-zero with the reason when
     a conversion returns neither k-1 nor k, a vector is missing, a bracket stays open or
     ngspice fails."""
     env = os.environ
@@ -238,6 +238,7 @@ def main():
         sys.exit(f"thresh: {error}; see {work / 'ngspice.log'}")
     finally:
         session.close()
+        print(f"# {(clock.process_time() - began) / 60:.2f} core-minutes", file=sys.stderr)
     print(f"step_mv = {step * 1e3:.5f}")
     for k in THRESHOLDS:
         print(f"e{k}_mv = {errors[k] * 1e3:.5f}")
@@ -246,7 +247,6 @@ def main():
     print(f"width_uv = {max(widths) * 1e6:.3f}")
     print(f"crossed = {crossed}")
     print(f"conversions = {conversions}")
-    print(f"cpu_min = {(clock.process_time() - began) / 60:.2f}")
     print(f"worst_mv = {summary['worst'] * 1e3:.5f}")
 
 
