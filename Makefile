@@ -5,16 +5,20 @@ CONFIGS := signoff/humwell.toml signoff/column.toml
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 TODAY = $(shell date -u +%Y-%m-%d)
 
-.PHONY: all deps demo test pytest signoff build corners crossings clean
+.PHONY: all deps demo test pytest signoff build gds corners crossings clean
 all: build
 
 include mk/rtl.mk
 
 # ---- BUILD
-build: rtl
+build: rtl gds
+
+# the drawn column, from its klayout.db script
+gds:
+	$(PYTHON) layout/hw_column.py
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 # ---- DEMO AND TESTS
 demo: deps build
@@ -24,7 +28,7 @@ pytest: deps build
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole; the target fails if any of them failed
-signoff: build
+signoff: deps build
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: pytest signoff
