@@ -3,7 +3,9 @@ func: the whole humwell column at transistor level with its SAR logic in d_cosim
 * and popcount of 0xA5C3 (fast mode only); startup_faults: bits whose wells disagree with the
 * value the power-on write stored, read after a VDDA ramp with nothing else pushing the bits.
 
-.include $ROOT/cells/humwell.spice
+.include $ROOT/cells/hw_dac.spice
+.include $ROOT/cells/hw_comp.spice
+.include $ROOT/cells/hw_wdrv.spice
 .include $ROOT/benches/lib/sar_func.spice
 
 .param per = {quiet > 0.5 ? 4u : 1u}
@@ -14,24 +16,30 @@ func: the whole humwell column at transistor level with its SAR logic in d_cosim
 .csparam vdda_c = {vdda}
 .csparam tramp_c = {tramp}
 
-* ---- supplies: each through a small source resistance
+* ---- SUPPLIES
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 vvddl vddl_s 0 {vdd}
 rvddl vddl_s vddl 1
 vvdda vdda_s 0 pwl(0 0 {tramp} {vdda})
 rvdda vdda_s vdda 1
-* ---- the clock: real edges (2 ns) through a source resistance into the harness
+* ---- CLOCK
+* 2 ns edges through a source resistance
 vclk clk_s 0 pulse(0 {vdd} {per/2} 2n 2n {per/2 - 2n} {per})
 rclk clk_s clk 100
-* ---- one ground: VSS is the substrate and the harness's ground
+* one ground, the substrate and the harness's
 vvss VSS 0 0
 
-* ---- the analog top; VCR tied to VSS
-xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
+* ---- THE ANALOG BLOCKS
+* wired as the humwell top wires them, at top level so that the drawn column's inner nodes can be
+* probed; VCR tied to VSS
+xcol bl blb wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0
-+ rst ofs ofsn gn4 gn3 gn2 gn1 gn0 clkc qen wen dout VSS dec vdda vdd VSS humwell
++ rst ofs ofsn VSS col vdda VSS hw_column
+xdac gn4 gn3 gn2 gn1 gn0 rst dacn vdda vdd VSS hw_dac
+xcomp col dacn clkc qen dec vdd VSS hw_comp
+xwdrv wen dout bl blb vdda vdd VSS hw_wdrv
 
 .tran {per / 20} {ncyc * per}
 
@@ -39,7 +47,8 @@ xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 set num_threads=1
 run
 let tend = time[length(time) - 1] - 0.25 * per_c
-* ---- logic results: the sequencer's error counts, 8 bits each, read at the end
+* ---- LOGIC RESULTS
+* the sequencer's error counts, 8 bits each, read at the end
 meas tran tfin when v(fin) = 0.5 rise=1
 * a sequence that never finished has no tfin: the next line then stops the run with an error
 let finished = tfin
@@ -60,45 +69,55 @@ end
 * ---- START-UP
 * after the power-on write, before the first user write's word line (edge 11)
 let tchk = 10.25 * per_c
-let sf = 0
 let rp = 0
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set nq = "xtop.xcol.xbit{$i}.q"
-  set nqb = "xtop.xcol.xbit{$i}.qb"
-  set nb1 = "xtop.xcol.xbit{$i}.b1"
-  set nb2 = "xtop.xcol.xbit{$i}.b2"
-  meas tran sq find v($nq) at=$&tchk
-  meas tran sqb find v($nqb) at=$&tchk
-  meas tran sb1 find v($nb1) at=$&tchk
-  meas tran sb2 find v($nb2) at=$&tchk
-  let bad = (abs(sq - sqb) lt 0.8 * vdda_c) + (sq gt 0.2 * vdda_c)
-  let bad = bad + (abs(sb2 - sq) gt 0.2 * vdda_c) + (abs(sb1 - sqb) gt 0.2 * vdda_c)
-  if bad > 0
-    let sf = sf + 1
-  end
+let bad = vector(16) * 0
+let k = 0
+foreach node xcol.xbit0.q xcol.xbit1.q xcol.xbit2.q xcol.xbit3.q xcol.xbit4.q xcol.xbit5.q xcol.xbit6.q xcol.xbit7.q xcol.xbit8.q xcol.xbit9.q xcol.xbit10.q xcol.xbit11.q xcol.xbit12.q xcol.xbit13.q xcol.xbit14.q xcol.xbit15.q
+  meas tran s find v($node) at=$&tchk
+  let bad[k] = bad[k] + (s gt 0.2 * vdda_c)
+  let k = k + 1
 end
-* ---- reset levels (DR1): bottom plates while RST is high, from the end of the ramp to the
-* first conversion (the column's plates, the DAC's group bottoms and the offset's driven bottom)
+let k = 0
+foreach node xcol.xbit0.b2 xcol.xbit1.b2 xcol.xbit2.b2 xcol.xbit3.b2 xcol.xbit4.b2 xcol.xbit5.b2 xcol.xbit6.b2 xcol.xbit7.b2 xcol.xbit8.b2 xcol.xbit9.b2 xcol.xbit10.b2 xcol.xbit11.b2 xcol.xbit12.b2 xcol.xbit13.b2 xcol.xbit14.b2 xcol.xbit15.b2
+  meas tran s find v($node) at=$&tchk
+  let bad[k] = bad[k] + (s gt 0.2 * vdda_c)
+  let k = k + 1
+end
+let k = 0
+foreach node xcol.xbit0.qb xcol.xbit1.qb xcol.xbit2.qb xcol.xbit3.qb xcol.xbit4.qb xcol.xbit5.qb xcol.xbit6.qb xcol.xbit7.qb xcol.xbit8.qb xcol.xbit9.qb xcol.xbit10.qb xcol.xbit11.qb xcol.xbit12.qb xcol.xbit13.qb xcol.xbit14.qb xcol.xbit15.qb
+  meas tran s find v($node) at=$&tchk
+  let bad[k] = bad[k] + (s lt 0.8 * vdda_c)
+  let k = k + 1
+end
+let k = 0
+foreach node xcol.xbit0.b1 xcol.xbit1.b1 xcol.xbit2.b1 xcol.xbit3.b1 xcol.xbit4.b1 xcol.xbit5.b1 xcol.xbit6.b1 xcol.xbit7.b1 xcol.xbit8.b1 xcol.xbit9.b1 xcol.xbit10.b1 xcol.xbit11.b1 xcol.xbit12.b1 xcol.xbit13.b1 xcol.xbit14.b1 xcol.xbit15.b1
+  meas tran s find v($node) at=$&tchk
+  let bad[k] = bad[k] + (s lt 0.8 * vdda_c)
+  let k = k + 1
+end
+let sf = sum(bad gt 0)
+* ---- RESET LEVELS
+* bottom plates while RST is high, from the end of the ramp to the first conversion
 meas tran tc1 when v(conv) = 0.5 rise=1
 let t0 = tramp_c + per_c
-foreach node xtop.xcol.xbit0.plate xtop.xcol.xbit7.plate xtop.xcol.xbit15.plate xtop.xdac.b8 xtop.xdac.b4 xtop.xdac.b2 xtop.xdac.b1 xtop.xdac.b0 xtop.xcol.ofsb
+foreach node xcol.xbit0.plate xcol.xbit7.plate xcol.xbit15.plate xdac.b8 xdac.b4 xdac.b2 xdac.b1 xdac.b0 xcol.ofsb
   meas tran pl max v($node) from=$&t0 to=$&tc1
   if pl > rp
     let rp = pl
   end
 end
-* ---- disturbance while computing: all ones stored over the 17 count conversions; the
-* worst excursion of q below VDDA or qb above VSS
+* ---- DISTURBANCE
+* all ones stored over the 17 count conversions: q below VDDA or qb above VSS
 meas tran tc17 when v(conv) = 0.5 fall=17
 let ex = 0
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set nq = "xtop.xcol.xbit{$i}.q"
-  set nqb = "xtop.xcol.xbit{$i}.qb"
-  meas tran qlo min v($nq) from=$&tc1 to=$&tc17
-  meas tran qbhi max v($nqb) from=$&tc1 to=$&tc17
+foreach node xcol.xbit0.q xcol.xbit1.q xcol.xbit2.q xcol.xbit3.q xcol.xbit4.q xcol.xbit5.q xcol.xbit6.q xcol.xbit7.q xcol.xbit8.q xcol.xbit9.q xcol.xbit10.q xcol.xbit11.q xcol.xbit12.q xcol.xbit13.q xcol.xbit14.q xcol.xbit15.q
+  meas tran qlo min v($node) from=$&tc1 to=$&tc17
   if vdda_c - qlo > ex
     let ex = vdda_c - qlo
   end
+end
+foreach node xcol.xbit0.qb xcol.xbit1.qb xcol.xbit2.qb xcol.xbit3.qb xcol.xbit4.qb xcol.xbit5.qb xcol.xbit6.qb xcol.xbit7.qb xcol.xbit8.qb xcol.xbit9.qb xcol.xbit10.qb xcol.xbit11.qb xcol.xbit12.qb xcol.xbit13.qb xcol.xbit14.qb xcol.xbit15.qb
+  meas tran qbhi max v($node) from=$&tc1 to=$&tc17
   if qbhi > ex
     let ex = qbhi
   end
