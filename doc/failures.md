@@ -41,8 +41,8 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
 ## The reference DAC and the comparator (hw_dac, hw_comp)
 
 7. **DAC pull-ups with a VDDA well were far too weak at the cold slow corners** (about 800 um of
-   pull-up would have been needed at ss, 0 C). Fix: each group's PMOS well on its own GN line
-   (forward-biased only while the group is driven), in 1 um fingers.
+   pull-up would have been needed at ss, 0 C). Fix at the time: each group's PMOS well on its own
+   GN line, in 1 um fingers. Replaced by NMOS switches (failure 37).
 8. **DAC groups sized by their own load missed the settling budget**: a group must also lift
    DACN's drop when the next larger group falls; with 32/32/16/8/8 fingers slow PMOS at 0 C
    missed by 0.76 mV. Fix: sized by charge per SAR transition, 40/40/20/10/8 fingers (worst
@@ -183,3 +183,39 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     eight there. settle: excursion 2.4% (was 10.4%), column settled in 0.52 us at ss and 0.30 us
     at snfp; write at 0 C 0.67 us at ss, 0.11 us at snfp, 0.92 us at fnsp; power 0.295 uW at tt and
     3.90 uW at ff, 70 C (analog blocks, fast mode).
+36. **The write driver's pull-up and pull-down fought while a 1 was written** (about 2 uA, BL
+    1 mV under VDDA), and its holders had their wells on gate lines. Fix: every bitline pull-up
+    is an NMOS from VDDA gated at VDD (by DIN, or by local VDD inverters' WEB and DINB), the
+    pull-downs are series NMOS, so nothing fights and no junction is forward-biased. Write at
+    0 C with the bit of failure 35: 0.12 us at ss, 0.07 us at snfp.
+37. **DAC drivers with their wells on the GN lines (fix of failure 16).** At ff, 70 C their drain
+    junctions drew 4.6 uA and held the driven plates 0.065% under VDDA, and each GN edge coupled
+    through the well into its plate. Fix: each group's bottom plate reaches VDDA through an NMOS
+    gated by a local minimum VDD inverter of GN, and VSS through an NMOS on GN (2, 1, 0.5, 0.42,
+    0.42 um). The driven plate sits at VDDA within 8 nV at ff, 70 C, and DACN settles within
+    1.3 uV half a cycle after each GN step along three SAR paths at ss, snfp and slow PMOS cold
+    (a scratch settling deck). The column's offset drive got the same switches and a line of its
+    own, OFS.
+38. **Completion leakage favoured the previous decision.** With the SR latch sensed between OH
+    and OL (NMOS gates only, so no CMOS gate sits on a floating output), the path whose drain
+    was held at VDD leaked into one output while the pair integrated: at ff in fast mode every
+    +-0.3 mV decision came out 1. Fix: each set and reset path is opened by DONE at its output
+    end, and the RDY sensing NMOS are l = 0.5 um.
+39. **Coarse time steps flipped decisions near balance.** In the decide bench, with a step of a
+    twentieth of a period and default tolerances, the latch took steps of 13 to 200 ns, stalled
+    for whole half cycles and decided +-0.3 mV either way; Gear integration was worse and
+    trtol = 1 did not help. Fix: a breakpoint grid (2 ns fast, 4 ns quiet) for 125 points after
+    each near-balance CLKC fall, which agrees with a 1 ns grid. func and thresh use the plain
+    step still; their near-balance decisions are where this matters.
+40. **Open: unequal kickback at ss and snfp.** The comparator kicks each input by 6 to 10 mV. The
+    DAC's plates sit behind NMOS switches gated at VDD, while the column's active plates sit behind
+    the bit's bias inverter, which at 0 C cannot hold them through a 100 to 300 ns decision, so COL
+    takes 1 to 3 mV more of the kick than DACN and decide makes 1 or 2 errors at +-0.3 mV at ss and
+    snfp (0 at tt, ff and fnsp). With a scratch column whose bias devices were made very large the
+    errors vanished (kicks 7.26 and 7.49 mV at ss), so the fix lies in the plate's hold, or in a
+    smaller common kick. Listed in signoff/pending.
+41. **Open: comparator energy 0.38 pJ a decision** at tt in fast mode (0.389 pJ on the extracted
+    column; limit 0.3 pJ). Most of it charges DP and DN (40 to 70 fF each to about 1.15 V), the
+    winning output (about 43 fF) and the tail node back from its reset droop (about 200 fF).
+    Low-Vt latch NMOS or a narrower latch PMOS saved only 5 to 10% in scratch runs. Listed in
+    signoff/pending.
