@@ -13,7 +13,6 @@ colshare: unit-capacitance share of the column node and the reference's match, s
 .include $ROOT/cells/hw_dac.spice
 .include $ROOT/cells/hw_comp.spice
 .include $ROOT/cells/hw_wdrv.spice
-.include $ROOT/cells/humwell.spice
 
 * SUPPLIES
 vvdd vdd_s 0 {vdd}
@@ -82,12 +81,16 @@ xlxb2 xbin VSS VSS vddl vddl xb2 sky130_fd_sc_hd__inv_1
 xlxb1 xbin VSS VSS vddl vddl xb1 sky130_fd_sc_hd__inv_1
 xlxb0 xbin VSS VSS vddl vddl xb0 sky130_fd_sc_hd__inv_1
 
-* TOP
-* WL, WEN and DOUT low; VCR at VSS
-xtop lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
+* BLOCKS
+* wired as the humwell top, but at top level so that the drawn column's inner nodes can be
+* named; WL, WEN and DOUT low, VCR at VSS
+xcol bl blb lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0
-+ rst ofs ofsn gn4 gn3 gn2 gn1 gn0 clkc qen lo lo VSS dec vdda vdd VSS humwell
++ rst ofs ofsn VSS col vdda VSS hw_column
+xdac gn4 gn3 gn2 gn1 gn0 rst dacn vdda vdd VSS hw_dac
+xcomp col dacn clkc qen dec vdd VSS hw_comp
+xwdrv lo lo bl blb vdda vdd VSS hw_wdrv
 xldec dec VSS VSS vddl vddl decb sky130_fd_sc_hd__inv_1
 
 * COMPARATOR AT ITS DECISION-PHASE LOAD
@@ -96,38 +99,38 @@ xldec dec VSS VSS vddl vddl decb sky130_fd_sc_hd__inv_1
 * which keeps the completion from cutting the tail. INP and INN then load COL and DACN as
 * during a decision. Inductive holds rang with the nodes' capacitance and slowed the run.
 vmid mid VSS 0.3
-rhp mid xtop.xcomp.DP 1
-rhn mid xtop.xcomp.DN 1
-rhh VSS xtop.xcomp.OH 1
-rhl VSS xtop.xcomp.OL 1
+rhp mid xcomp.DP 1
+rhn mid xcomp.DN 1
+rhh VSS xcomp.OH 1
+rhl VSS xcomp.OL 1
 
 * BITS HOLD 1
-.ic v(xtop.xcol.xbit0.q)={vdda} v(xtop.xcol.xbit0.qb)=0 v(xtop.xcol.xbit0.b1)=0 v(xtop.xcol.xbit0.b2)={vdda}
-.ic v(xtop.xcol.xbit1.q)={vdda} v(xtop.xcol.xbit1.qb)=0 v(xtop.xcol.xbit1.b1)=0 v(xtop.xcol.xbit1.b2)={vdda}
-.ic v(xtop.xcol.xbit2.q)={vdda} v(xtop.xcol.xbit2.qb)=0 v(xtop.xcol.xbit2.b1)=0 v(xtop.xcol.xbit2.b2)={vdda}
-.ic v(xtop.xcol.xbit3.q)={vdda} v(xtop.xcol.xbit3.qb)=0 v(xtop.xcol.xbit3.b1)=0 v(xtop.xcol.xbit3.b2)={vdda}
-.ic v(xtop.xcol.xbit4.q)={vdda} v(xtop.xcol.xbit4.qb)=0 v(xtop.xcol.xbit4.b1)=0 v(xtop.xcol.xbit4.b2)={vdda}
-.ic v(xtop.xcol.xbit5.q)={vdda} v(xtop.xcol.xbit5.qb)=0 v(xtop.xcol.xbit5.b1)=0 v(xtop.xcol.xbit5.b2)={vdda}
-.ic v(xtop.xcol.xbit6.q)={vdda} v(xtop.xcol.xbit6.qb)=0 v(xtop.xcol.xbit6.b1)=0 v(xtop.xcol.xbit6.b2)={vdda}
-.ic v(xtop.xcol.xbit7.q)={vdda} v(xtop.xcol.xbit7.qb)=0 v(xtop.xcol.xbit7.b1)=0 v(xtop.xcol.xbit7.b2)={vdda}
-.ic v(xtop.xcol.xbit8.q)={vdda} v(xtop.xcol.xbit8.qb)=0 v(xtop.xcol.xbit8.b1)=0 v(xtop.xcol.xbit8.b2)={vdda}
-.ic v(xtop.xcol.xbit9.q)={vdda} v(xtop.xcol.xbit9.qb)=0 v(xtop.xcol.xbit9.b1)=0 v(xtop.xcol.xbit9.b2)={vdda}
-.ic v(xtop.xcol.xbit10.q)={vdda} v(xtop.xcol.xbit10.qb)=0 v(xtop.xcol.xbit10.b1)=0 v(xtop.xcol.xbit10.b2)={vdda}
-.ic v(xtop.xcol.xbit11.q)={vdda} v(xtop.xcol.xbit11.qb)=0 v(xtop.xcol.xbit11.b1)=0 v(xtop.xcol.xbit11.b2)={vdda}
-.ic v(xtop.xcol.xbit12.q)={vdda} v(xtop.xcol.xbit12.qb)=0 v(xtop.xcol.xbit12.b1)=0 v(xtop.xcol.xbit12.b2)={vdda}
-.ic v(xtop.xcol.xbit13.q)={vdda} v(xtop.xcol.xbit13.qb)=0 v(xtop.xcol.xbit13.b1)=0 v(xtop.xcol.xbit13.b2)={vdda}
-.ic v(xtop.xcol.xbit14.q)={vdda} v(xtop.xcol.xbit14.qb)=0 v(xtop.xcol.xbit14.b1)=0 v(xtop.xcol.xbit14.b2)={vdda}
-.ic v(xtop.xcol.xbit15.q)={vdda} v(xtop.xcol.xbit15.qb)=0 v(xtop.xcol.xbit15.b1)=0 v(xtop.xcol.xbit15.b2)={vdda}
+.ic v(xcol.xbit0.q)={vdda} v(xcol.xbit0.qb)=0 v(xcol.xbit0.b1)=0 v(xcol.xbit0.b2)={vdda}
+.ic v(xcol.xbit1.q)={vdda} v(xcol.xbit1.qb)=0 v(xcol.xbit1.b1)=0 v(xcol.xbit1.b2)={vdda}
+.ic v(xcol.xbit2.q)={vdda} v(xcol.xbit2.qb)=0 v(xcol.xbit2.b1)=0 v(xcol.xbit2.b2)={vdda}
+.ic v(xcol.xbit3.q)={vdda} v(xcol.xbit3.qb)=0 v(xcol.xbit3.b1)=0 v(xcol.xbit3.b2)={vdda}
+.ic v(xcol.xbit4.q)={vdda} v(xcol.xbit4.qb)=0 v(xcol.xbit4.b1)=0 v(xcol.xbit4.b2)={vdda}
+.ic v(xcol.xbit5.q)={vdda} v(xcol.xbit5.qb)=0 v(xcol.xbit5.b1)=0 v(xcol.xbit5.b2)={vdda}
+.ic v(xcol.xbit6.q)={vdda} v(xcol.xbit6.qb)=0 v(xcol.xbit6.b1)=0 v(xcol.xbit6.b2)={vdda}
+.ic v(xcol.xbit7.q)={vdda} v(xcol.xbit7.qb)=0 v(xcol.xbit7.b1)=0 v(xcol.xbit7.b2)={vdda}
+.ic v(xcol.xbit8.q)={vdda} v(xcol.xbit8.qb)=0 v(xcol.xbit8.b1)=0 v(xcol.xbit8.b2)={vdda}
+.ic v(xcol.xbit9.q)={vdda} v(xcol.xbit9.qb)=0 v(xcol.xbit9.b1)=0 v(xcol.xbit9.b2)={vdda}
+.ic v(xcol.xbit10.q)={vdda} v(xcol.xbit10.qb)=0 v(xcol.xbit10.b1)=0 v(xcol.xbit10.b2)={vdda}
+.ic v(xcol.xbit11.q)={vdda} v(xcol.xbit11.qb)=0 v(xcol.xbit11.b1)=0 v(xcol.xbit11.b2)={vdda}
+.ic v(xcol.xbit12.q)={vdda} v(xcol.xbit12.qb)=0 v(xcol.xbit12.b1)=0 v(xcol.xbit12.b2)={vdda}
+.ic v(xcol.xbit13.q)={vdda} v(xcol.xbit13.qb)=0 v(xcol.xbit13.b1)=0 v(xcol.xbit13.b2)={vdda}
+.ic v(xcol.xbit14.q)={vdda} v(xcol.xbit14.qb)=0 v(xcol.xbit14.b1)=0 v(xcol.xbit14.b2)={vdda}
+.ic v(xcol.xbit15.q)={vdda} v(xcol.xbit15.qb)=0 v(xcol.xbit15.b1)=0 v(xcol.xbit15.b2)={vdda}
 
 .control
 set num_threads=1
-save v(xtop.col) v(xtop.dacn) v(xtop.xdac.b8) v(xtop.xdac.b4) v(xtop.xdac.b2) v(xtop.xdac.b1)
-+ v(xtop.xdac.b0) v(vdda) v(xtop.xcomp.tail) i(vvdd)
-+ v(xtop.xcol.xbit0.plate) v(xtop.xcol.xbit1.plate) v(xtop.xcol.xbit2.plate) v(xtop.xcol.xbit3.plate)
-+ v(xtop.xcol.xbit4.plate) v(xtop.xcol.xbit5.plate) v(xtop.xcol.xbit6.plate) v(xtop.xcol.xbit7.plate)
-+ v(xtop.xcol.xbit8.plate) v(xtop.xcol.xbit9.plate) v(xtop.xcol.xbit10.plate) v(xtop.xcol.xbit11.plate)
-+ v(xtop.xcol.xbit12.plate) v(xtop.xcol.xbit13.plate) v(xtop.xcol.xbit14.plate) v(xtop.xcol.xbit15.plate)
-+ v(xtop.xcol.xbit0.q) v(xtop.xcol.xbit15.q)
+save v(col) v(dacn) v(xdac.b8) v(xdac.b4) v(xdac.b2) v(xdac.b1)
++ v(xdac.b0) v(vdda) v(xcomp.tail) i(vvdd)
++ v(xcol.xbit0.plate) v(xcol.xbit1.plate) v(xcol.xbit2.plate) v(xcol.xbit3.plate)
++ v(xcol.xbit4.plate) v(xcol.xbit5.plate) v(xcol.xbit6.plate) v(xcol.xbit7.plate)
++ v(xcol.xbit8.plate) v(xcol.xbit9.plate) v(xcol.xbit10.plate) v(xcol.xbit11.plate)
++ v(xcol.xbit12.plate) v(xcol.xbit13.plate) v(xcol.xbit14.plate) v(xcol.xbit15.plate)
++ v(xcol.xbit0.q) v(xcol.xbit15.q)
 tran 10n 25u
 
 * READINGS
@@ -141,31 +144,193 @@ let col0 = -9
 let col1 = -9
 let dac0 = -9
 let dac1 = -9
-meas tran col0 find v(xtop.col) at=$&tb
-meas tran col1 find v(xtop.col) at=$&ta
-meas tran dac0 find v(xtop.dacn) at=$&tb
-meas tran dac1 find v(xtop.dacn) at=$&ta
+meas tran col0 find v(col) at=$&tb
+meas tran col1 find v(col) at=$&ta
+meas tran dac0 find v(dacn) at=$&tb
+meas tran dac1 find v(dacn) at=$&ta
 if (col0 < -1) or (col1 < -1) or (dac0 < -1) or (dac1 < -1)
   let bad = 1
 end
 
-* row plates
+* row plates, named literally so that the drawn column's names are rewritten
 let plates = 0
 let platesold = 0
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set node = "xtop.xcol.xbit{$i}.plate"
-  let p0 = -9
-  let p1 = -9
-  let pc = -9
-  meas tran p0 find v($node) at=$&tb
-  meas tran p1 find v($node) at=$&ta
-  meas tran pc find v($node) at=$&tc
-  if (p0 < -1) or (p1 < -1) or (pc < -1)
-    let bad = 1
-  end
-  let plates = plates + p1 - p0
-  let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit0.plate) at=$&tb
+meas tran p1 find v(xcol.xbit0.plate) at=$&ta
+meas tran pc find v(xcol.xbit0.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
 end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit1.plate) at=$&tb
+meas tran p1 find v(xcol.xbit1.plate) at=$&ta
+meas tran pc find v(xcol.xbit1.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit2.plate) at=$&tb
+meas tran p1 find v(xcol.xbit2.plate) at=$&ta
+meas tran pc find v(xcol.xbit2.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit3.plate) at=$&tb
+meas tran p1 find v(xcol.xbit3.plate) at=$&ta
+meas tran pc find v(xcol.xbit3.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit4.plate) at=$&tb
+meas tran p1 find v(xcol.xbit4.plate) at=$&ta
+meas tran pc find v(xcol.xbit4.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit5.plate) at=$&tb
+meas tran p1 find v(xcol.xbit5.plate) at=$&ta
+meas tran pc find v(xcol.xbit5.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit6.plate) at=$&tb
+meas tran p1 find v(xcol.xbit6.plate) at=$&ta
+meas tran pc find v(xcol.xbit6.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit7.plate) at=$&tb
+meas tran p1 find v(xcol.xbit7.plate) at=$&ta
+meas tran pc find v(xcol.xbit7.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit8.plate) at=$&tb
+meas tran p1 find v(xcol.xbit8.plate) at=$&ta
+meas tran pc find v(xcol.xbit8.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit9.plate) at=$&tb
+meas tran p1 find v(xcol.xbit9.plate) at=$&ta
+meas tran pc find v(xcol.xbit9.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit10.plate) at=$&tb
+meas tran p1 find v(xcol.xbit10.plate) at=$&ta
+meas tran pc find v(xcol.xbit10.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit11.plate) at=$&tb
+meas tran p1 find v(xcol.xbit11.plate) at=$&ta
+meas tran pc find v(xcol.xbit11.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit12.plate) at=$&tb
+meas tran p1 find v(xcol.xbit12.plate) at=$&ta
+meas tran pc find v(xcol.xbit12.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit13.plate) at=$&tb
+meas tran p1 find v(xcol.xbit13.plate) at=$&ta
+meas tran pc find v(xcol.xbit13.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit14.plate) at=$&tb
+meas tran p1 find v(xcol.xbit14.plate) at=$&ta
+meas tran pc find v(xcol.xbit14.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
+let p0 = -9
+let p1 = -9
+let pc = -9
+meas tran p0 find v(xcol.xbit15.plate) at=$&tb
+meas tran p1 find v(xcol.xbit15.plate) at=$&ta
+meas tran pc find v(xcol.xbit15.plate) at=$&tc
+if (p0 < -1) or (p1 < -1) or (pc < -1)
+  let bad = 1
+end
+let plates = plates + p1 - p0
+let platesold = platesold + pc - p0
 let dplate = plates / 16
 let dplateold = platesold / 16
 
@@ -173,7 +338,7 @@ let dplateold = platesold / 16
 let bottoms = 0
 let bottomsold = 0
 foreach g 8 4 2 1 0
-  set node = "xtop.xdac.b{$g}"
+  set node = "xdac.b{$g}"
   let b0 = -9
   let b1 = -9
   let bc = -9
@@ -196,7 +361,7 @@ let dbottomold = bottomsold / 16
 * state through the step
 let qlow = -9
 let itail = -9
-meas tran qlow min v(xtop.xcol.xbit0.q) from=$&tb to=$&ta
+meas tran qlow min v(xcol.xbit0.q) from=$&tb to=$&ta
 meas tran itail find i(vvdd) at=$&ta
 let itail_ua = -1e6 * itail
 
