@@ -13,9 +13,12 @@ include mk/rtl.mk
 # ---- BUILD
 build: rtl gds
 
-# the drawn column, from its klayout.db script
+# the drawn column from its klayout.db script, and its extraction with fingers merged as the
+# schematics write them
 gds:
 	$(PYTHON) layout/hw_column.py
+	$(SIGNOFF) extract layout/extract.toml hw_column
+	$(PYTHON) layout/merge_fingers.py build/extracted/hw_column.spice build/extracted/hw_column_nf.spice
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout

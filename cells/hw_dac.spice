@@ -68,7 +68,9 @@ cw_hbot DACN VSS 3f
 xnmid MID RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DACN RESET
-* a copy of the column reset, with COL's wire estimate
+* a copy of the column reset
 xnrst DACN RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_dacn DACN VSS 20f
+* DACN's wiring copies the drawn column's: COL's extracted wiring is 36.3 fF, of which 2.5 fF
+* couples to the bit plates and moves with them; 33.7 fF with the half unit's bottom plate above
+cw_dacn DACN VSS 30.7f
 .ends hw_dac
