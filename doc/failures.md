@@ -121,7 +121,7 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
 
 ## Open: decisions that depend on the conversion's history
 
-29. **thresh found a high decision below a low one** in most mismatch samples (first full run,
+29. **thresh found a high decision below a low one** (cause found in failure 47) in most mismatch samples (first full run,
     25 samples at tt, 70 C, 0.45 V, quiet): at the same threshold, the first conversion after
     the set of active rows changed decided as if the threshold sat up to about 0.8 mV lower than
     the later conversions found (for example threshold 15 of sample 1: count 15 at VCR 12.66 mV,
@@ -137,7 +137,7 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     threshold 6 of sample 10 high at 1.2 mV below it), beyond the 0.3 mV and 1.2 mV confirming
     steps. Fix: five conversions a threshold (the harness's schedule back to 80 conversions) and
     confirming steps of 0.5 mV, then 2 mV, then bisection.
-31. **Open: thresh's brackets are up to 8 mV wide in some samples** (the CI script's second whole
+31. **thresh's brackets were up to 8 mV wide in some samples** (fixed by failure 48) (the CI script's second whole
     run: samples 7, 15 and others print worst_mv of 6-7 mV with width_uv of 8000). At one
     threshold the decision lay more than 2.5 mV from the figure's zero, so the confirming steps
     (0.5 mV, 2 mV, then 8 mV) closed the bracket only at 8 mV and the midpoint carries up to 4 mV
@@ -219,3 +219,47 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     winning output (about 43 fF) and the tail node back from its reset droop (about 200 fF).
     Low-Vt latch NMOS or a narrower latch PMOS saved only 5 to 10% in scratch runs. Listed in
     signoff/pending.
+
+## The drawn column (layout/hw_column.py)
+
+42. **Magic counts metal 4 over a MIM unit as coupling to its bottom plate.** It applies its
+    metal 4 to metal 3 overlap and fringe terms even under the capm top plate, which shields
+    them: a metal 4 cover over each unit gave 7.2 fF from COL to each plate (4.3% of a unit), and
+    a 0.4 um strip still 1.5 fF. Fix: one via3 at each unit's edge and the COL spine outside the
+    array, about 0.13 to 0.2 fF a plate.
+43. **Unit pitch.** KLayout's capm.2b wants 1.2 um between bottom plates and Magic 1.34 um from a
+    capm to unrelated metal 3, so the pitch is 10.6 um, not about 9.9.
+44. **Poly contact too close to p diffusion** (licon.9 with psdm.5a wants 0.235 um). Fix: the pad
+    sits 0.16 um off the diffusion.
+45. **Extracted fingers simulated weaker than the schematic.** Magic writes each finger as its own
+    device, and the kit's models bin by how a device is written: six 1 um PMOS carried 36.4 nA
+    where one w 6 nf 6 device carried 44.0 nA (tt, 0 C, 0.45 V). Fix: layout/merge_fingers.py
+    writes each drawn multi-finger transistor as one device with nf, as the schematics do; the
+    benches simulate that netlist (580 transistors written as 212).
+46. **COL's spine coupled 1.4 fF to BLB** when it ran beside it. Moved 1.5 um out: 1.24 fF, mostly
+    from the 16 stubs that cross BLB. DACN's wire load now copies COL's extracted wiring less its
+    coupling to the plates (33.7 fF): dac_match went from -0.37% to -0.014% at tt.
+
+## The threshold search and the short benches
+
+47. **Decisions contradicted the pair's own figure (failure 29, DR18).** With OH, OL, Q and QB
+    saved, the comparator's output latch was seen to change state within a single ngspice step
+    while nothing drove it (sample 15, threshold 2: Q from 0 to 1.6 V with OH at 9 mV and OL at
+    40 mV); the step coupled back through the sensing NMOS and decided the main latch. The latch
+    nodes hold a few fC, below ngspice's default chgtol of 1e-14 C, so the step control never
+    limited the step there. Fix: thresh runs with chgtol = 1e-16 (1e-15 still gave a decision
+    against its figure); in the first ten conversions of sample 15 the unexplained output changes
+    fell from 9 of 20 to 1. The completion of failure 38 removes the path that the step used.
+48. **A search steered by decisions (fix of failures 30 and 31, DR17).** The figure's slope and its
+    value at the flip are learnt from the run, the first probe of each threshold is its
+    neighbour's flip, then steps and bisection close a bracket of 0.5 mV or less; the worse edge
+    is reported, and a bracket still open after 12 conversions fails the sample. Seed 15 ran twice
+    gave identical figures and conversions (34 conversions, worst 0.418 mV).
+49. **tb_tops hung** in a zero-time loop: thresh_top set fin with a non-blocking assignment inside
+    `while (!fin)`. Fix: break, then set fin after the loop.
+50. **colshare as settled steps read 367 mV plate steps**: the plates floated for 3 us after XB
+    fell and followed COL. Fix: XB falls 50 ns before X rises. At fnsp the completion cut the tail
+    in the held state (fix: the comparator enters its decision phase from reset, OH and OL held at
+    VSS), and inductive holds rang with the node capacitance (fix: 1 ohm holds, 17 to 23 s a run).
+51. **cnoise**: vectors made with `let` after `op` are not visible after `tran` in the control
+    block. Fix: constants kept as string variables.
