@@ -95,7 +95,7 @@ foreach node xcol.xbit0.b1 xcol.xbit1.b1 xcol.xbit2.b1 xcol.xbit3.b1 xcol.xbit4.
   let bad[k] = bad[k] + (s lt 0.8 * vdda_c)
   let k = k + 1
 end
-let sf = sum(bad gt 0)
+let sf = 16 * mean(bad gt 0)
 * ---- RESET LEVELS
 * bottom plates while RST is high, from the end of the ramp to the first conversion
 meas tran tc1 when v(conv) = 0.5 rise=1
