@@ -4,7 +4,8 @@ humwell design review
 This is the project's one review table. It holds every finding of the plan's review (DR1 to
 DR12), of the review of the built column at the typical corner (DR13 to DR30) and the two cases
 of the second reading of the plan (R1, R2). Each line gives the failing case, its severity, the
-fix (or the reason for none), the test or run that covers it, and its status.
+fix (or the reason for none), the test or run that covers it, and its status. Figures are from
+the extracted column where it is drawn, from the runs named in doc/failures.md.
 
 Severity is **high** where the case breaks a binding row of the specification, **medium** where
 it breaks a budget of the plan or a measurement, and **low** otherwise. Status is **shown** where
@@ -49,7 +50,7 @@ carries it is not built yet (also in signoff/pending).
      - Cu = 170 fF; share read with the comparator at its decision-phase load.
      - colshare at every corner (row unit_cap_share), and on the drawn column (row
        column_share).
-     - shown on the schematic; drawn column see DR25
+     - shown: 92.9% at ff on the extracted column (colshare)
    * - DR5
      - The gate lines' energy was in neither power figure.
      - medium
@@ -62,7 +63,7 @@ carries it is not built yet (also in signoff/pending).
      - Midpoint on the top plates; DACN's wire load copies the extracted COL wiring; project row
        dac_match.
      - colshare (dac_match) at every corner.
-     - see DR14 and DR25
+     - shown: dac_match -0.014% at tt on the extracted column
    * - DR7
      - Pair gain near 1 at a large overdrive; a large latch offset.
      - high
@@ -80,13 +81,13 @@ carries it is not built yet (also in signoff/pending).
      - medium
      - One ngspice run a sample, a search steered by decisions; quiet func converts counts only.
      - signoff's bench times in CI.
-     - see DR17 and DR22
+     - open: see DR22
    * - DR10
      - The kit's "sf" section named as slow NMOS, so the slow-NMOS write never ran.
      - high
      - Corners named by what they do; write at ss and snfp.
      - write at ss and snfp in CI (row write_time); write at fnsp 0 C in the crossings run.
-     - shown in CI; crossings recorded in doc/crossings.md
+     - shown in CI; the crossings run is not recorded yet
    * - DR11
      - thresh moving VCR far leaves COL's reset switch unlike DACN's.
      - medium
@@ -98,7 +99,7 @@ carries it is not built yet (also in signoff/pending).
      - high
      - Rising edges at slow PMOS cold, falling at slow NMOS cold.
      - settle at ss and snfp in CI; slow PMOS cold in the crossings run.
-     - shown in CI; crossings recorded in doc/crossings.md
+     - shown in CI (settle); the crossings run is not recorded yet
    * - DR13
      - At ss and snfp, 0 C, the plate's bias inverter carried 25 nA: 2.8 us of slewing, active
        plates following COL through a decision, one count wrong at ss.
@@ -107,7 +108,7 @@ carries it is not built yet (also in signoff/pending).
        low-Vt bias NMOS; two settling cycles before the first trial.
      - settle at ss and snfp with 0xA5C3 and 0xFFFE (project rows plate_settle, plate_zero);
        func at every corner in both modes; decide with the real column.
-     - see signoff/pending
+     - open: settle and func met; decide misses at ss and snfp
    * - DR14
      - DAC, offset and write-driver PMOS with their wells on gate lines: 4.6 uA and plates
        0.065% low at ff, GN edges coupled into the plates.
@@ -115,7 +116,7 @@ carries it is not built yet (also in signoff/pending).
      - NMOS switches gated at VDD from VDDA and to VSS; no n-well on a gate line. The offset
        gets its own complementary line OFS.
      - dac_match at every corner; power at ff in the corners run.
-     - see signoff/pending
+     - shown: dac_match within 0.015% at tt, ss and ff
    * - DR15
      - After the VDDA ramp every bit sat at its metastable point; the figure was set by the
        bench's kick currents.
@@ -124,26 +125,26 @@ carries it is not built yet (also in signoff/pending).
        ready; no kicks in any bench.
      - func.startup_faults at every corner after a ramp; the RTL bench checks the power-on write
        and a slip that drops it.
-     - see signoff/pending
+     - shown where func.startup_faults is met; see signoff/pending
    * - DR16
      - colshare's AC test on VDDA read driver gain and a comparator pole, not capacitance.
      - medium
      - Settled large-signal steps of every plate and DAC group.
      - colshare at every corner.
-     - see signoff/pending
+     - shown
    * - DR17
      - thresh assumed a slope of 10 V/V (5.5 in the runs); 8 mV brackets.
      - high
      - A search steered by decisions, brackets of 0.5 mV or less, the worse edge reported, a
        wider bracket fails the sample.
      - thresh; one sample run twice.
-     - see signoff/pending
+     - shown; one sample run twice gave identical figures
    * - DR18
      - Decisions contradicted the pair's own figure in several samples.
      - high
      - Cause traced with the latch nodes saved; completion only on a resolved latch.
      - decide; thresh.crossed at 0 (project row thresh_crossed).
-     - see signoff/pending
+     - cause found (failure 47); row thresh_crossed
    * - DR19
      - A gate-level estimate of the first hw_sar gave 0.91 uW.
      - high
@@ -161,13 +162,13 @@ carries it is not built yet (also in signoff/pending).
      - medium
      - cnoise at the lowest and highest input common mode, the worse printed.
      - cnoise at every corner.
-     - see signoff/pending
+     - shown: worst 0.156 mV fast, 0.098 mV quiet, at ff
    * - DR22
      - A whole sign-off run took about 335 core-minutes.
      - medium
      - The new thresh search; rows at extra corners moved to ``make corners``.
      - CI's time.
-     - see signoff/pending
+     - open (bench-time in signoff/pending)
    * - DR23
      - pytest judged the logic's lock figures; slips were text replacements.
      - medium
@@ -180,27 +181,27 @@ carries it is not built yet (also in signoff/pending).
      - A project row for each.
      - rows write_others, power_count, func_excursion, reset_plate, thresh_width,
        thresh_crossed.
-     - shown where met; see signoff/pending
+     - shown
    * - DR25
      - X-to-COL coupling of 0.1 fF follows VDD and has no counterpart on DACN; the half unit's
        bottom plate faces down.
      - high
      - Coupling at most 0.05 fF a row, a VSS plane under that plate, dummies at the ends.
      - colshare and dac_match on the extracted column.
-     - pending (layout)
+     - shown: worst row 0.018 fF from X to COL; column_share on the extracted column
    * - DR26
      - The plate fix strengthened only the rising edge; a weight-0 plate kicked by 0.32 V floats
        through a decision.
      - high
      - Low-Vt bias NMOS, 8 um at l 0.5.
      - settle with 0xFFFE and 0xA5C3 at ss and snfp (zero_us, zero_end_mv).
-     - see signoff/pending
+     - shown in settle; decide misses at ss and snfp (comp-kickback)
    * - DR27
      - A 12 um forward-biased bias PMOS costs 13 nA a stored 1 at tt and 15 fF on b1.
      - medium
      - Six 1 um fingers inside the other half's pull-up well.
      - power at tt; write at fnsp 0 C (crossings).
-     - see signoff/pending
+     - shown: power 0.31 uW at tt
    * - DR28
      - The logic budget did not add up.
      - medium
@@ -213,13 +214,13 @@ carries it is not built yet (also in signoff/pending).
      - OH and OL on NMOS gates only; the difference sensed by an NMOS gated by one output with
        its source on the other.
      - decide's energy a decision; power.
-     - see signoff/pending
+     - completion shown; energy open (0.39 pJ, decide_energy)
    * - DR30
      - DEC valid half a cycle after CLKC falls is the very edge that keeps it.
      - medium
      - A settling bound measured by decide and used in the SDC.
      - decide prints t_dec_ns; the flow's slack_slow.
-     - pending (flow)
+     - open: decide prints 134 ns in fast mode and 290 ns in quiet mode at ss; the SDC comes with the flow
    * - R1
      - Request capture and back-pressure were undefined: one pulse of start could give 8 or 16.
      - medium
