@@ -263,3 +263,15 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     VSS), and inductive holds rang with the node capacitance (fix: 1 ohm holds, 17 to 23 s a run).
 51. **cnoise**: vectors made with `let` after `op` are not visible after `tran` in the control
     block. Fix: constants kept as string variables.
+52. **func's start-up count voided every run.** The deck counted the faulty bits with `sum`,
+    which ngspice's control language does not have, so each run stopped with an error after its
+    conversions were done. Fix: `16 * mean(bad gt 0)`.
+53. **Open: two threshold samples give no figure** (the verification run of commit 39ebb63, tt,
+    0.45 V, 70 C, quiet). Sample 2 returned count 0 at threshold 2, one row active at VCR 15.0 mV,
+    where 1 or 2 is right; sample 4 stopped at 2 ns on "timestep too small" in the kit interface
+    cell of GN3. So threshold_error and the threshold rows have no 25-sample figure; they stand in
+    signoff/pending.
+54. **The first planted circuit slip was not a clean catch.** A write-driver slip (the BL
+    pull-down's lower device on DIN instead of DINB) left the write bench without a figure, which
+    is no failing figure. Replaced by an input-pair device typed ten times too wide: the share
+    falls to 76.1% at tt (limit 85%), a measured miss.
