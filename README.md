@@ -54,7 +54,7 @@ junction areas and estimated wire loads, and DACN's wire load copies COL's extra
 Figures come from two runs. Run V is a whole `signoff run` on a clean clone of commit 39ebb63,
 in which func stopped on a deck error fixed afterwards (failure 52) and the thresh samples were
 stopped after two had failed. Run F is `signoff sim signoff/humwell.toml func --at quiet=0` on
-commit 4c6f0a1, with the fixed deck. Rows that are not met stand in signoff/pending.
+commit 638c0f2, with the fixed deck. Rows that are not met stand in signoff/pending.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
