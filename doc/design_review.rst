@@ -87,7 +87,7 @@ carries it is not built yet (also in signoff/pending).
      - high
      - Corners named by what they do; write at ss and snfp.
      - write at ss and snfp in CI (row write_time); write at fnsp 0 C in the crossings run.
-     - shown in CI; the crossings run is not recorded yet
+     - shown in CI; crossings recorded in doc/crossings.md (write 0.77 us at fnsp cold)
    * - DR11
      - thresh moving VCR far leaves COL's reset switch unlike DACN's.
      - medium
@@ -99,7 +99,7 @@ carries it is not built yet (also in signoff/pending).
      - high
      - Rising edges at slow PMOS cold, falling at slow NMOS cold.
      - settle at ss and snfp in CI; slow PMOS cold in the crossings run.
-     - shown in CI (settle); the crossings run is not recorded yet
+     - shown in CI (settle); crossings recorded in doc/crossings.md (0.65 us at fnsp cold)
    * - DR13
      - At ss and snfp, 0 C, the plate's bias inverter carried 25 nA: 2.8 us of slewing, active
        plates following COL through a decision, one count wrong at ss.
