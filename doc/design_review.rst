@@ -125,7 +125,7 @@ carries it is not built yet (also in signoff/pending).
        ready; no kicks in any bench.
      - func.startup_faults at every corner after a ramp; the RTL bench checks the power-on write
        and a slip that drops it.
-     - shown where func.startup_faults is met; see signoff/pending
+     - shown: startup_faults 0 at every corner after a ramp, extracted column
    * - DR16
      - colshare's AC test on VDDA read driver gain and a comparator pole, not capacitance.
      - medium
