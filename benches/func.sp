@@ -98,10 +98,16 @@ end
 let sf = 16 * mean(bad gt 0)
 * ---- RESET LEVELS
 * bottom plates while RST is high, from the end of the ramp to the first conversion
+* Read the level that the reset switches hold, from 50 ns after each rising clock edge. A write's
+* WL and bitline edges couple through the drawn wiring into every plate, up to about 30 mV at the
+* power-on write, and the switches pull that back within a nanosecond.
 meas tran tc1 when v(conv) = 0.5 rise=1
 let t0 = tramp_c + per_c
+let since = time - per_c * floor(time / per_c - 0.5) - 0.5 * per_c
+let held = (time ge t0) and (time le tc1) and (since ge 50e-9)
 foreach node xcol.xbit0.plate xcol.xbit7.plate xcol.xbit15.plate xdac.b8 xdac.b4 xdac.b2 xdac.b1 xdac.b0 xcol.ofsb
-  meas tran pl max v($node) from=$&t0 to=$&tc1
+  let level = v($node) * held - (1 - held)
+  let pl = vecmax(level)
   if pl > rp
     let rp = pl
   end
