@@ -105,7 +105,7 @@ meas tran tc1 when v(conv) = 0.5 rise=1
 let t0 = tramp_c + per_c
 let since = time - per_c * floor(time / per_c - 0.5) - 0.5 * per_c
 let held = (time ge t0) and (time le tc1) and (since ge 50e-9)
-foreach node xcol.xbit0.plate xcol.xbit7.plate xcol.xbit15.plate xdac.b8 xdac.b4 xdac.b2 xdac.b1 xdac.b0 xcol.ofsb
+foreach node xcol.xbit0.plate xcol.xbit1.plate xcol.xbit2.plate xcol.xbit3.plate xcol.xbit4.plate xcol.xbit5.plate xcol.xbit6.plate xcol.xbit7.plate xcol.xbit8.plate xcol.xbit9.plate xcol.xbit10.plate xcol.xbit11.plate xcol.xbit12.plate xcol.xbit13.plate xcol.xbit14.plate xcol.xbit15.plate xdac.b8 xdac.b4 xdac.b2 xdac.b1 xdac.b0 xcol.ofsb
   let level = v($node) * held - (1 - held)
   let pl = vecmax(level)
   if pl > rp
