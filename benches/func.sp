@@ -101,18 +101,25 @@ end
 let sf = 16 * mean(bad gt 0)
 * ---- RESET LEVELS
 * bottom plates while RST is high, from the end of the ramp to the first conversion
-* Read the level that the reset switches hold, from 50 ns after each rising clock edge. A write's
-* WL and bitline edges couple through the drawn wiring into every plate, up to about 30 mV at the
-* power-on write, and the switches pull that back within a nanosecond.
+* A write's WL and bitline edges couple through the drawn wiring into every plate, about 18 mV at
+* the power-on write, and the switches pull that back within a nanosecond. kick is the highest
+* level anywhere in the window; held leaves out 50 ns after each rising clock edge.
 meas tran tc1 when v(conv) = 0.5 rise=1
 let t0 = tramp_c + per_c
 let since = time - per_c * floor(time / per_c - 0.5) - 0.5 * per_c
-let held = (time ge t0) and (time le tc1) and (since ge 50e-9)
+let inwin = (time ge t0) and (time le tc1)
+let held = inwin and (since ge 50e-9)
+let kick = 0
 foreach node xcol.xbit0.plate xcol.xbit1.plate xcol.xbit2.plate xcol.xbit3.plate xcol.xbit4.plate xcol.xbit5.plate xcol.xbit6.plate xcol.xbit7.plate xcol.xbit8.plate xcol.xbit9.plate xcol.xbit10.plate xcol.xbit11.plate xcol.xbit12.plate xcol.xbit13.plate xcol.xbit14.plate xcol.xbit15.plate xdac.b8 xdac.b4 xdac.b2 xdac.b1 xdac.b0 xcol.ofsb
   let level = v($node) * held - (1 - held)
   let pl = vecmax(level)
   if pl > rp
     let rp = pl
+  end
+  let level = v($node) * inwin - (1 - inwin)
+  let pk = vecmax(level)
+  if pk > kick
+    let kick = pk
   end
 end
 * ---- DISTURBANCE
@@ -133,6 +140,7 @@ foreach node xcol.xbit0.qb xcol.xbit1.qb xcol.xbit2.qb xcol.xbit3.qb xcol.xbit4.
 end
 let expct = 100 * ex / vdda_c
 let rpmv = 1000 * rp
+let kickmv = 1000 * kick
 let errs = ce + re
 echo "count_errors = $&ce"
 echo "read_errors = $&re"
@@ -140,5 +148,6 @@ echo "errors = $&errs"
 echo "startup_faults = $&sf"
 echo "excursion_pct = $&expct"
 echo "reset_plate_mv = $&rpmv"
+echo "reset_kick_mv = $&kickmv"
 .endc
 .end
