@@ -28,10 +28,11 @@ carries it is not built yet (also in signoff/pending).
        so every conversion reads 16.
      - high
      - Active-low GN and OFSN; the logic holds them high in reset.
-     - func converts counts 0 and 1 (func.count_errors) and prints the plates' highest level in
-       reset (func.reset_plate_mv, project row reset_plate); the RTL bench requires rst, xb, gn,
-       ofsn high and ofs low in reset.
-     - shown
+     - func converts counts 0 and 1 (func.count_errors) and prints the plates' held level in
+       reset (func.reset_plate_mv, project row reset_plate) and the write edges' kick on them
+       (func.reset_kick_mv, project row reset_kick, failure 55); the RTL bench requires rst, xb,
+       gn, ofsn high and ofs low in reset.
+     - shown; the kick of about 18 mV on the extracted column is open
    * - DR2
      - func read the pattern again after all ones overwrote it.
      - medium

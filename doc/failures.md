@@ -275,3 +275,39 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     pull-down's lower device on DIN instead of DINB) left the write bench without a figure, which
     is no failing figure. Replaced by an input-pair device typed ten times too wide: the share
     falls to 76.1% at tt (limit 85%), a measured miss.
+55. **reset_plate read the write edges' kick, not the held level** (func on the extracted column,
+    13.6 to 20.5 mV). At the power-on write every WL rises at once, and COL, the offset plate and
+    all 16 plates jump together by about 18 mV at tt (0.30 fF from each plate to its own WL in the
+    drawing, more through the storage nodes), then fall by up to 28 mV when the WLs fall. A
+    single-row write gives 3.3 mV on its own plate. The reset switches pull every plate back
+    within about 1 ns (about 70 ps time constant), long before a conversion. Scratch copies of the
+    extracted netlist with the WL couplings cut to a tenth left 7.2 mV, and with the bitlines' cut
+    too 5.7 mV. We split the figure. reset_plate now reads the level the switches hold, from 50 ns
+    after each rising clock edge, on all 16 plates (0.018 to 0.023 mV at tt, ff and snfp on commit
+    7e074a6; a plate whose reset switch is held off still reads 20.8 mV in a scratch run), and the
+    new row reset_kick holds the kick itself to the old 2 mV. The kick is open: a metal 2 VSS
+    shield between the plates and WL, or a staggered power-on write, are the candidates; neither
+    was tried.
+56. **thresh needs about 25 core-minutes a sample, not 6.** A quiet conversion costs about 2150
+    time points with chgtol 1e-16 (failure 47), 300 of them in the 50 ns after each trial's edges,
+    at about 3 Newton iterations over some 400 transistors with the kit's body networks. Tried on
+    the nominal circuit (tt, 70 C, 0.45 V, quiet), with decisions compared at fixed VCRs:
+    - the bridges' step tolerance back at its default (xtrtol 7): 1.6 times faster, but threshold
+      1 moved by about 0.9 mV against trtol 1. Rejected.
+    - the default chgtol with xtrtol 7: 2.3 times faster, but decisions at +6.5 mV of figure came
+      out low. Rejected.
+    - a breakpoint grid of 128 points 4 ns apart after each trial's CLKC fall, default chgtol,
+      xtrtol 7: the same decisions as the reference, at 0.75 against 0.85 core-minutes a
+      conversion (each breakpoint restarts the step). No gain.
+    - KLU: about 1.25 times faster, the same decisions in the first conversions, and it removes
+      sample 4's stop on "timestep too small" at 2 ns (failure 53). Adopted.
+    A sample still needs about 34 conversions and the 74-cycle preamble, so CI's 15-minute cut
+    leaves every sample without a figure. Listed in signoff/pending (bench-time).
+57. **Open: in mismatch sample 2 the comparator's output latch never sets** (tt, 70 C, 0.45 V,
+    quiet, extracted column; failure 53's count 0). With one row active COL stood 27.9 mV above
+    DACN at the last trial, the pair resolved (OH 0.86 V, OL 0.05 V) and DONE rose, but QB fell
+    only to 1.28 V through the set path, so Q stayed low and every decision of both conversions
+    read 0. OH reaches only about 0.86 V in quiet mode at 70 C, and the set path (two w 1 NMOS in
+    series, gated by OH and DONE, ending on OL) did not pull QB past the keeper. Not yet traced
+    further: the set and reset paths need more drive at that gate voltage, or a full-swing OH.
+    Listed in signoff/pending.
