@@ -56,7 +56,8 @@ in which func stopped on a deck error fixed afterwards (failure 52) and the thre
 stopped after two had failed. Run F is `signoff sim signoff/humwell.toml func --at quiet=0` on
 commit 638c0f2, with the fixed deck. Run R is the same command at tt, ff and snfp on commit
 7e074a6, after func's reset reading was split into the held level and the write edges' kick
-(failure 55). Rows that are not met stand in signoff/pending.
+(failure 55), and run S the same at ss and fnsp on commit 4dbd6df. Rows that are not met stand
+in signoff/pending.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
@@ -77,7 +78,7 @@ commit 638c0f2, with the fixed deck. Run R is the same command at tt, ff and snf
 | plate_zero | <= 1.5 us | 0.492 us | ss | V | met, extracted |
 | plate_excursion | <= 10% | 7.89% | ss, 0xFFFE | V | met, extracted |
 | func_excursion | <= 10% | 7.79% | fnsp | F | met, extracted |
-| reset_plate, held level | <= 2 mV | 0.023 mV | ff | R | met at tt, ff and snfp, extracted |
+| reset_plate, held level | <= 2 mV | 0.085 mV | fnsp | R, S | met at every corner, extracted |
 | reset_kick, write edges included | <= 2 mV | 20.5 mV | ff | F | missed, extracted |
 | decide_errors at +-0.3 mV | 0 | 2 | ss, snfp | V | missed, extracted |
 | decide_energy, fast | <= 0.3 pJ | 0.395 pJ | tt | V | missed, extracted |
