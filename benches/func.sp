@@ -41,9 +41,6 @@ xdac gn4 gn3 gn2 gn1 gn0 rst dacn vdda vdd VSS hw_dac
 xcomp col dacn clkc qen dec vdd VSS hw_comp
 xwdrv wen dout bl blb vdda vdd VSS hw_wdrv
 
-* KLU for speed; the bridges' time-step tolerance back at the default, since every decision
-* here has half a count of margin (same counts and excursion as trtol 1 at tt)
-.options klu xtrtol=7
 .tran {per / 20} {ncyc * per}
 
 .control
