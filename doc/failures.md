@@ -311,3 +311,9 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     series, gated by OH and DONE, ending on OL) did not pull QB past the keeper. Not yet traced
     further: the set and reset paths need more drive at that gate voltage, or a full-swing OH.
     Listed in signoff/pending.
+58. **The bridges' default step tolerance broke quiet-mode counts in func.** With xtrtol 7 and KLU
+    func converted right in fast mode at every corner, but the CI script's run on a clean clone
+    of commit b31a2af counted 3 and 4 errors in quiet mode at ss and snfp and 1 at ff (0 at tt
+    and fnsp), where trtol 1 had given 0 at every corner. Half a count of margin does not protect
+    a quiet decision whose latch is stepped too coarsely. func is back on the default solver with
+    trtol 1.
