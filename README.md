@@ -56,13 +56,16 @@ in which func stopped on a deck error fixed afterwards (failure 52) and the thre
 stopped after two had failed. Run F is `signoff sim signoff/humwell.toml func --at quiet=0` on
 commit 638c0f2, with the fixed deck. Run R is the same command at tt, ff and snfp on commit
 7e074a6, after func's reset reading was split into the held level and the write edges' kick
-(failure 55), and run S the same at ss and fnsp on commit 4dbd6df. Rows that are not met stand
+(failure 55), and run S the same at ss and fnsp on commit 4dbd6df. Run Q is func in quiet mode
+at every corner on commit 31011af, after the CI script's run of b31a2af had shown quiet-mode
+count errors with a coarser step setting (failure 58). Rows that are not met stand
 in signoff/pending.
 
 | row | limit | worst | where | run | status |
 |---|---|---|---|---|---|
 | function_tt, function: read and count errors, fast mode | 0 | 0 | every corner | F | met, extracted |
-| count_errors, quiet mode | 0 | 0 | every corner | V | met, extracted |
+| count_errors, quiet mode | 0 | 0 | every corner | Q | met, extracted |
+| count_errors_040, quiet, 0.40 V (stretch) | 0 | 0 | every corner | Q | met, extracted |
 | startup: bits wrong after the power-on write | 0 | 0 | every corner | F | met, extracted |
 | unit_cap_share | >= 85% | 92.91% | ff | V | met, extracted |
 | column_share (signoff/column.toml) | >= 85% | met at tt, ss, ff | | V | met, extracted |
