@@ -57,7 +57,7 @@ stopped after two had failed. Run F is `signoff sim signoff/humwell.toml func --
 commit 638c0f2, with the fixed deck. Run R is the same command at tt, ff and snfp on commit
 7e074a6, after func's reset reading was split into the held level and the write edges' kick
 (failure 55), and run S the same at ss and fnsp on commit 4dbd6df. Run Q is func in quiet mode
-at every corner on commit 31011af, after the CI script's run of b31a2af had shown quiet-mode
+at every corner on commit b828802, after the CI script's run of b31a2af had shown quiet-mode
 count errors with a coarser step setting (failure 58). Rows that are not met stand
 in signoff/pending.
 
