@@ -29,6 +29,7 @@ COUNT_BITS = 5
 # The comparator's output latch holds a few femtocoulombs, far below ngspice's default charge
 # tolerance (1e-14 C), so with the default the step control never sees that latch and it
 # changed state within one step while neither input drove it. A tighter tolerance keeps it.
+# KLU because the default solver stopped on "timestep too small" 2 ns into one mismatch sample.
 OPTIONS = ".options chgtol=1e-16 klu"
 MAX_STEP = PERIOD / 20
 
