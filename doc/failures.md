@@ -292,10 +292,11 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     time points with chgtol 1e-16 (failure 47), 300 of them in the 50 ns after each trial's edges,
     at about 3 Newton iterations over some 400 transistors with the kit's body networks. Tried on
     the nominal circuit (tt, 70 C, 0.45 V, quiet), with decisions compared at fixed VCRs:
-    - the bridges' step tolerance back at its default (xtrtol 7): 1.6 times faster, but threshold
-      1 moved by about 0.9 mV against trtol 1. Rejected.
-    - the default chgtol with xtrtol 7: 2.3 times faster, but decisions at +6.5 mV of figure came
-      out low. Rejected.
+    - the bridges' step tolerance back at its default (xtrtol 7, chgtol kept): 1.6 times faster
+      over 94 cycles, and with KLU added threshold 1 moved by about 0.9 mV against trtol 1.
+      Rejected.
+    - the default chgtol with xtrtol 7: 2.3 times faster over 94 cycles, but with KLU and a step
+      cap of a tenth of a period decisions at +6.5 mV of figure came out low. Rejected.
     - a breakpoint grid of 128 points 4 ns apart after each trial's CLKC fall, default chgtol,
       xtrtol 7: the same decisions as the reference, at 0.75 against 0.85 core-minutes a
       conversion (each breakpoint restarts the step). No gain.
