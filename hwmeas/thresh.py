@@ -26,12 +26,17 @@ VX = 0.3               # V: integrating nodes' common mode where the figure is r
 COUNT_BITS = 5
 
 # SIMULATION
-# The comparator's output latch holds a few femtocoulombs, far below ngspice's default charge
-# tolerance (1e-14 C), so with the default the step control never sees that latch and it
-# changed state within one step while neither input drove it. A tighter tolerance keeps it.
-# KLU because the default solver stopped on "timestep too small" 2 ns into one mismatch sample.
-OPTIONS = ".options chgtol=1e-16 klu"
+# The truncation control cannot see a sub-millivolt imbalance growing in the latch, so near
+# balance it took steps of tens of nanoseconds there, and decisions came out against the
+# integrating nodes' own figure. The step is held short only while the decisive trial
+# resolves: a sine on a bench-only capacitor, its amplitude switched on by the driver and
+# ramped over 10 ns so that no step sees a jump. Elsewhere the default tolerances and the
+# bridges' standard trtol hold. KLU because the default solver stopped on "timestep too small"
+# 2 ns into one mismatch sample.
+OPTIONS = ".options xtrtol=7 klu"
 MAX_STEP = PERIOD / 20
+STEP_SINE = 75e6       # Hz: about 2 ns steps on 1 pF
+STEP_WINDOW = (-2e-9, 200e-9)  # s, from the decisive trial's falling clock edge
 
 SAVES = ["v(xtop.col)", "v(vcr)", "v(xtop.xcomp.dn)", "v(xtop.xcomp.dp)"] + \
     [f"v(count{b})" for b in range(COUNT_BITS)]
@@ -135,6 +140,9 @@ def deck(root, work, header, netlist, vdd, vdda):
         # column reset level and the bench user's next-threshold request, set by the search
         "vvcr vcr_s 0 dc 0", "rvcr vcr_s vcr 1k",
         "vadv adv_s 0 dc 0", "radv adv_s adv 1k",
+        # step control, drives nothing
+        "vstep step_s 0 dc 0", "rstep step_s step 10k", "cstep step 0 1p",
+        f"bsine sine 0 v = v(step) * sin({2 * np.pi * STEP_SINE:.9g} * time)", "csine sine 0 1p",
         "xtop wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0",
         "+ x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0",
         "+ xb15 xb14 xb13 xb12 xb11 xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0",
@@ -157,6 +165,10 @@ def convert(session, m, k, vcr, advance, vdd, first):
 
     j = decisive_trial(k)
     t_fire = edge_time(edge + FIRST_TRIAL + j, PERIOD) + PERIOD / 2
+    session.run_until(t_fire + STEP_WINDOW[0], overshoot=PERIOD / 4)
+    session.command("alter vstep dc=1")
+    session.run_until(t_fire + STEP_WINDOW[1], overshoot=PERIOD / 4)
+    session.command("alter vstep dc=0")
     t_done = edge_time(edge + FIRST_TRIAL + 5, PERIOD) + PERIOD / 4
     time = session.run_until(t_done + PERIOD / 20, overshoot=PERIOD / 4)
     got = count_at(session, t_done)

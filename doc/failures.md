@@ -318,3 +318,18 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     and fnsp), where trtol 1 had given 0 at every corner. Half a count of margin does not protect
     a quiet decision whose latch is stepped too coarsely. func is back on the default solver with
     trtol 1.
+59. **thresh's tight charge tolerance is replaced by a short step where the decision is made.**
+    With the default tolerances (xtrtol 7, KLU) a conversion costs about 790 time points against
+    2190, but at one conversion a threshold near the flip (nominal, tt, 70 C, VCR 13.35 mV) the
+    decisions went against the integrating nodes' own figure at 6 of 16 thresholds: the
+    truncation control cannot see a sub-millivolt imbalance growing in the latch, so it let the
+    step grow while the latch resolved. Fix: the driver switches on a 75 MHz sine across a
+    bench-only 1 pF capacitor (amplitude ramped over 10 ns) from 2 ns before to 200 ns after the
+    decisive trial's falling clock edge, which holds the step near 2 ns there (about 165 time
+    points a conversion), and the rest runs at the default tolerances. At the same VCRs every
+    decision then followed its figure, and the figures lay within 0.5 mV of the tight run's
+    (under 0.1 mV of VCR). A whole nominal sample gave brackets overlapping the tight run's at
+    all 16 thresholds (7.8 against 22.8 core-minutes, 34 against 36 conversions), and mismatch
+    samples 1 and 2 took 8.3 and 9.3 core-minutes. Sample 2, which failed 57 left without a
+    figure, converted every time under the new settings (worst 2.28 mV); failure 57 stays open
+    until the comparator's output latch is shown to set with margin.
