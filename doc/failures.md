@@ -321,7 +321,7 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
 59. **thresh's tight charge tolerance is replaced by a short step where the decision is made.**
     With the default tolerances (xtrtol 7, KLU) a conversion costs about 790 time points against
     2190, but at one conversion a threshold near the flip (nominal, tt, 70 C, VCR 13.35 mV) the
-    decisions went against the integrating nodes' own figure at 6 of 16 thresholds: the
+    decisions went against the integrating nodes' own figure at 8 of 16 thresholds: the
     truncation control cannot see a sub-millivolt imbalance growing in the latch, so it let the
     step grow while the latch resolved. Fix: the driver switches on a 75 MHz sine across a
     bench-only 1 pF capacitor (amplitude ramped over 10 ns) from 2 ns before to 200 ns after the
