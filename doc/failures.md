@@ -333,3 +333,8 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     samples 1 and 2 took 8.3 and 9.3 core-minutes. Sample 2, which failed 57 left without a
     figure, converted every time under the new settings (worst 2.28 mV); failure 57 stays open
     until the comparator's output latch is shown to set with margin.
+60. **decide read the comparator's energy about 5% high.** Its meas integ over each one-period
+    window returned 3.78e-13 C on some windows where integrating the same current vector gave
+    1.96e-13 C (windows stepped at 100 ns). Fix: the running integral of the supply current,
+    read at both ends of each window (the last window ends 1 ns before the run does). At tt in
+    fast mode with 0xA5C3 the figure went from 0.395 to 0.375 pJ (commit dab97aa).
