@@ -36,7 +36,7 @@ COUNT_BITS = 5
 OPTIONS = ".options xtrtol=7 klu"
 MAX_STEP = PERIOD / 20
 STEP_SINE = 75e6       # Hz: about 2 ns steps on 1 pF
-# from the decisive trial's falling clock edge; DEC settles within 280 ns in quiet mode (decide, ss)
+# from the decisive trial's falling clock edge; DEC settles within 290 ns in quiet mode (decide, ss)
 STEP_WINDOW = (-2e-9, 300e-9)
 
 SAVES = ["v(xtop.col)", "v(vcr)", "v(xtop.xcomp.dn)", "v(xtop.xcomp.dp)"] + \

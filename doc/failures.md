@@ -333,7 +333,7 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     samples 1 and 2 took 8.3 and 9.3 core-minutes. Sample 2, which failed 57 left without a
     figure, converted every time under the new settings (worst 2.28 mV); failure 57 stays open
     until the comparator's output latch is shown to set with margin. The window was then widened
-    to 300 ns, because DEC settles up to 280 ns after the edge at ss in quiet mode (decide).
+    to 300 ns, because DEC settles up to 290 ns after the edge at ss in quiet mode (decide).
 60. **decide read the comparator's energy about 5% high.** Its meas integ over each one-period
     window returned 3.78e-13 C on some windows where integrating the same current vector gave
     1.96e-13 C (windows stepped at 100 ns). Fix: the running integral of the supply current,
