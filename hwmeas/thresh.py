@@ -28,16 +28,18 @@ COUNT_BITS = 5
 # SIMULATION
 # The truncation control cannot see a sub-millivolt imbalance growing in the latch, so near
 # balance it took steps of tens of nanoseconds there, and decisions came out against the
-# integrating nodes' own figure. The step is held short only while the decisive trial
-# resolves: a sine on a bench-only capacitor, its amplitude switched on by the driver and
-# ramped over 10 ns so that no step sees a jump. Elsewhere the default tolerances and the
-# bridges' standard trtol hold. KLU because the default solver stopped on "timestep too small"
-# 2 ns into one mismatch sample.
+# integrating nodes' own figure; with long steps a trial 390 mV off was once decided wrong as
+# well. The step is held short only while a trial resolves: a sine on a bench-only capacitor,
+# its amplitude switched on by the driver and ramped over 10 ns so that no step sees a jump.
+# Elsewhere the default tolerances and the bridges' standard trtol hold. KLU because the
+# default solver stopped on "timestep too small" 2 ns into one mismatch sample.
 OPTIONS = ".options xtrtol=7 klu"
 MAX_STEP = PERIOD / 20
 STEP_SINE = 75e6       # Hz: about 2 ns steps on 1 pF
-# from the decisive trial's falling clock edge; DEC settles within 290 ns in quiet mode (decide, ss)
+# from each trial's falling clock edge: the decisive trial's until DEC has settled (290 ns in
+# quiet mode at ss, decide), the others' until their far larger inputs have been decided
 STEP_WINDOW = (-2e-9, 300e-9)
+STEP_WINDOW_OTHERS = (-2e-9, 150e-9)
 
 SAVES = ["v(xtop.col)", "v(vcr)", "v(xtop.xcomp.dn)", "v(xtop.xcomp.dp)"] + \
     [f"v(count{b})" for b in range(COUNT_BITS)]
@@ -165,11 +167,14 @@ def convert(session, m, k, vcr, advance, vdd, first):
     session.command(f"alter vadv dc={vdd if advance else 0}")
 
     j = decisive_trial(k)
+    for trial in range(5):
+        t_trial = edge_time(edge + FIRST_TRIAL + trial, PERIOD) + PERIOD / 2
+        start, end = STEP_WINDOW if trial == j else STEP_WINDOW_OTHERS
+        session.run_until(t_trial + start, overshoot=PERIOD / 4)
+        session.command("alter vstep dc=1")
+        session.run_until(t_trial + end, overshoot=PERIOD / 4)
+        session.command("alter vstep dc=0")
     t_fire = edge_time(edge + FIRST_TRIAL + j, PERIOD) + PERIOD / 2
-    session.run_until(t_fire + STEP_WINDOW[0], overshoot=PERIOD / 4)
-    session.command("alter vstep dc=1")
-    session.run_until(t_fire + STEP_WINDOW[1], overshoot=PERIOD / 4)
-    session.command("alter vstep dc=0")
     t_done = edge_time(edge + FIRST_TRIAL + 5, PERIOD) + PERIOD / 4
     time = session.run_until(t_done + PERIOD / 20, overshoot=PERIOD / 4)
     got = count_at(session, t_done)

@@ -318,22 +318,26 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     and fnsp), where trtol 1 had given 0 at every corner. Half a count of margin does not protect
     a quiet decision whose latch is stepped too coarsely. func is back on the default solver with
     trtol 1.
-59. **thresh's tight charge tolerance is replaced by a short step where the decision is made.**
+59. **thresh's tight charge tolerance is replaced by a short step where trials are decided.**
     With the default tolerances (xtrtol 7, KLU) a conversion costs about 790 time points against
     2190, but at one conversion a threshold near the flip (nominal, tt, 70 C, VCR 13.35 mV) the
     decisions went against the integrating nodes' own figure at 8 of 16 thresholds: the
     truncation control cannot see a sub-millivolt imbalance growing in the latch, so it let the
-    step grow while the latch resolved. Fix: the driver switches on a 75 MHz sine across a
-    bench-only 1 pF capacitor (amplitude ramped over 10 ns) from 2 ns before to 200 ns after the
-    decisive trial's falling clock edge, which holds the step near 2 ns there (about 165 time
-    points a conversion), and the rest runs at the default tolerances. At the same VCRs every
-    decision then followed its figure, and the figures lay within 0.5 mV of the tight run's
-    (under 0.1 mV of VCR). A whole nominal sample gave brackets overlapping the tight run's at
-    all 16 thresholds (7.8 against 22.8 core-minutes, 34 against 36 conversions), and mismatch
-    samples 1 and 2 took 8.3 and 9.3 core-minutes. Sample 2, which failed 57 left without a
-    figure, converted every time under the new settings (worst 2.28 mV); failure 57 stays open
-    until the comparator's output latch is shown to set with margin. The window was then widened
-    to 300 ns, because DEC settles up to 290 ns after the edge at ss in quiet mode (decide).
+    step grow while the latch resolved. First fix: the driver switches on a 75 MHz sine across a
+    bench-only 1 pF capacitor (amplitude ramped over 10 ns) from 2 ns before to 200 ns (later
+    300 ns) after the decisive trial's falling clock edge, which holds the step near 2 ns there.
+    At the same VCRs every decision then followed its figure, and the figures lay within 0.5 mV
+    of the tight run's (under 0.1 mV of VCR). A whole nominal sample gave brackets overlapping
+    the tight run's at all 16 thresholds (7.8 against 22.8 core-minutes). Sample 1 run twice
+    gave identical conversions and figures. But in mismatch sample 5 a trial far from its
+    threshold was decided wrong twice: a conversion of threshold 2 returned 3 (the trial at D = 3,
+    about 27 mV off), and in a replay the first trial (D = 16, 390 mV off) came out high. With
+    the sine on during every trial (the decisive one to 300 ns, the others to 150 ns) the replay
+    decided as the tight run did, and sample 5 gave a figure (worst 1.47 mV). A sample now needs
+    about 12 to 13 core-minutes (samples 1 and 5), against about 17 to 23 with the tight
+    tolerance. Sample 2, which failure 57 left without a figure, converted every time under the
+    first fix (worst 2.28 mV); failure 57 stays open until the comparator's output latch is shown
+    to set with margin.
 60. **decide read the comparator's energy about 5% high.** Its meas integ over each one-period
     window returned 3.78e-13 C on some windows where integrating the same current vector gave
     1.96e-13 C (windows stepped at 100 ns). Fix: the running integral of the supply current,
