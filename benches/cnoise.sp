@@ -4,7 +4,11 @@ cnoise: input-referred noise of hw_comp over its integration window (estimate fr
 * in transient. The decision phase is biased at the lowest input common mode of a conversion
 * (the offset's half count over VCR = VSS at VDDA 0.45 V) and at the highest (the 16.5-count
 * level at VDDA 0.55 V), and noise_mv is the worse.
-* xn.DP and xn.DN are reached by name inside hw_comp, so a drawn hw_comp must keep those labels.
+* The pair's gates hold the inputs taken while CLKC was high, so the figure adds the noise
+* held on them when the sampling switches open (a reset-phase .noise on the gates, integrated
+* over frequency) to the integrating pair's.
+* xn.DP, xn.DN, xn.GP, xn.GN and xs.GP, xs.GN are reached by name inside hw_comp, so a drawn
+* hw_comp must keep those labels.
 
 .options sparse
 * the column's share, 16 Cu / C_COL (colshare at tt)
@@ -53,11 +57,27 @@ xcnp INPR 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
 xcnn INNN 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
 xn INPN INNN CLKN QEN DECN vddc 0 hw_comp
 xln DECN 0 0 vddl vddl DECNB sky130_fd_sc_hd__inv_1
+* CLKN low opens the sampling switches: the inputs reach the held gates directly
+vgpn INPN xn.GP 0
+vgnn INNN xn.GN 0
 * Small inductors while the transient runs, which only needs xt, and 1 GH for .noise: a 1 GH
 * hold makes the transient's step tiny.
 vmid mid 0 dc 0.3
 lbp mid xn.DP 1u
 lbn mid xn.DN 1u
+* SAMPLING COPY
+* held in reset, CLKC high, switches closed: the noise on its gates is what they hold
+vcks cks 0 {vdd}
+xbcs cks 0 0 vddl vddl CLKS sky130_fd_sc_hd__buf_2
+vsinp sp 0 dc {cm_low} ac 1
+xrsp sp INPS sky130_fd_pr__res_generic_po w=0.33 l=0.7
+vsinn sn 0 dc {cm_low}
+xrsn sn INNS sky130_fd_pr__res_generic_po w=0.33 l=0.7
+xcsp INPS 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
+xcsn INNS 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
+xs INPS INNS CLKS QEN DECS vddc 0 hw_comp
+xls DECS 0 0 vddl vddl DECSB sky130_fd_sc_hd__inv_1
+
 * RDY precharged, as before every decision, so the operating point has the tail on
 .nodeset v(xn.Q)=0 v(xn.QB)=1.8 v(xn.RDY)=1.8 v(xn.DONE)=0
 
@@ -96,6 +116,8 @@ foreach i 0 1
   alter vtn dc = $&vn
   alter vinp dc = $cm
   alter vinn dc = $cm
+  alter vsinp dc = $cm
+  alter vsinn dc = $cm
   alter lbp 1u
   alter lbn 1u
   alter vmid dc = 0.3
@@ -144,6 +166,12 @@ foreach i 0 1
       * the spectral densities are the plot before the integrated one
       setplot previous
       wrdata cnoise_spectrum_{$side}.txt inoise_spectrum
+
+      * NOISE HELD ON THE GATES
+      * all of it up to 100 GHz, since the switch and the gate's capacitance set its band
+      noise v(xs.GP, xs.GN) vsinp dec 20 1k 100g
+      let held = onoise_total
+      echo "$&held" > cnoise_held_{$side}.txt
     else
       echo "cnoise: the tail is off at the noise operating point, common mode $side"
     end

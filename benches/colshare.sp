@@ -33,7 +33,7 @@ vofsbin ofsbin VSS pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vxin xin VSS pwl(0 {vdd} 5.05u {vdd} 5.051u 0)
 vgnin gnin VSS pwl(0 0 5u 0 5.001u {vdd})
 vhiin hiin VSS {vdd}
-vclkin clkin VSS pwl(0 0 0.5u 0 0.501u {vdd})
+vclkin clkin VSS 0
 vqin qin VSS {(1 - quiet) * vdd}
 
 * GATE LINES
@@ -93,16 +93,13 @@ xcomp col dacn clkc qen dec vdd VSS hw_comp
 xwdrv lo lo bl blb vdda vdd VSS hw_wdrv
 xldec dec VSS VSS vddl vddl decb sky130_fd_sc_hd__inv_1
 
-* COMPARATOR AT ITS DECISION-PHASE LOAD
-* CLKC falls at 0.5 us after a reset and stays low (tail on). The integrating nodes are held
-* at a mid-integration level and the latch outputs at VSS, as they are then, through 1 ohm,
-* which keeps the completion from cutting the tail. INP and INN then load COL and DACN as
-* during a decision. Inductive holds rang with the nodes' capacitance and slowed the run.
-vmid mid VSS 0.3
-rhp mid xcomp.DP 1
-rhn mid xcomp.DN 1
-rhh VSS xcomp.OH 1
-rhl VSS xcomp.OL 1
+* COMPARATOR AT ITS SAMPLING LOAD
+* CLKC stays high, so INP and INN load COL and DACN through the closed sampling switches, as
+* when they open to start a decision. The tail node is held 0.8 V over COL, above the level
+* that it droops to by then (about 0.65 V over the inputs in fast mode), which loads the gates
+* more.
+btail tailh VSS v = v(col) + 0.8
+rht tailh xcomp.TAIL 1
 
 * BITS HOLD 1
 .ic v(xcol.xbit0.q)={vdda} v(xcol.xbit0.qb)=0 v(xcol.xbit0.b1)=0 v(xcol.xbit0.b2)={vdda}
@@ -125,7 +122,7 @@ rhl VSS xcomp.OL 1
 .control
 set num_threads=1
 save v(col) v(dacn) v(xdac.b8) v(xdac.b4) v(xdac.b2) v(xdac.b1)
-+ v(xdac.b0) v(vdda) v(xcomp.tail) i(vvdd)
++ v(xdac.b0) v(vdda) v(xcomp.tail) v(xcomp.GP) i(vvdd)
 + v(xcol.xbit0.plate) v(xcol.xbit1.plate) v(xcol.xbit2.plate) v(xcol.xbit3.plate)
 + v(xcol.xbit4.plate) v(xcol.xbit5.plate) v(xcol.xbit6.plate) v(xcol.xbit7.plate)
 + v(xcol.xbit8.plate) v(xcol.xbit9.plate) v(xcol.xbit10.plate) v(xcol.xbit11.plate)
@@ -360,10 +357,10 @@ let dbottomold = bottomsold / 16
 
 * state through the step
 let qlow = -9
-let itail = -9
+let gate = -9
 meas tran qlow min v(xcol.xbit0.q) from=$&tb to=$&ta
-meas tran itail find i(vvdd) at=$&ta
-let itail_ua = -1e6 * itail
+meas tran gate find v(xcomp.GP) at=$&ta
+let gate_uv = 1e6 * (gate - col1)
 
 * FIGURES
 if bad > 0.5
@@ -377,15 +374,15 @@ else
   let step_mv = 1e3 * dplate
   echo "plate_step_mv = $&step_mv"
   echo "plate_drift_ppm = $&drift_ppm"
-  echo "tail_ua = $&itail_ua"
+  echo "gate_offset_uv = $&gate_uv"
   if (dplate < 0.8 * v(vdda)[0]) or (dbottom < 0.8 * v(vdda)[0])
     echo "Error: the plates did not step to VDDA"
   else
     if drift > 1e-4
       echo "Error: the driven plates moved by over 0.01 % in the last 4 us (not settled)"
     else
-      if (qlow < 0.8 * v(vdda)[0]) or (itail_ua < 0.1)
-        echo "Error: bit 0 lost its 1, or the comparator's tail is off"
+      if (qlow < 0.8 * v(vdda)[0]) or (abs(gate - col1) > 1e-3)
+        echo "Error: bit 0 lost its 1, or the comparator's gate does not follow COL"
       else
         echo "share_pct = $&share"
         echo "dac_share_pct = $&dshare"

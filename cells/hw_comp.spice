@@ -1,6 +1,19 @@
 * hw_comp: PMOS-input StrongARM comparator of humwell
 .subckt hw_comp INP INN CLKC QEN DEC VDD VSS
 
+* SAMPLING
+* The pair's gates take INP and INN while CLKC is high and hold them through the decision.
+* The kick of the tail and the integrating nodes then lands on the held gates, equal on both,
+* and not on COL and DACN, whose plates hold it unequally at 0 C (COL's behind the bit's bias
+* inverter). CLKC opens the switches before the tail, whose l = 4 um gate turns it on only
+* below VDD - 0.9 V.
+xsp INP CLKC GP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn INN CLKC GN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 98 fF on each held gate: sampled kT/C 0.21 mV differential with the gate's own 80 fF, and
+* half the gates' rise with the tail, which keeps the pair in saturation at 0.43 V inputs
+xcgp GP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcgn GN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * TAIL
 * l = 4 um holds the tail to 1.4-4 uA over the corners; in triode at ss with 0.42 V inputs
 xmt TAIL CLKC VT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -8,12 +21,12 @@ xmt TAIL CLKC VT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 xmc VT DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT PAIR
-* 56 um2 a device (kit 5.86 mV um: 1.11 mV for the pair). l = 0.5 um because a longer PMOS
-* here has |Vth| near 1 V and runs into triode. w/l = 224 puts the pair in weak to moderate
-* inversion, a gain of 8 to 18 before the latch. Body at VDD keeps the gate-to-well
-* capacitance off the tail's swing.
-xm1 DP INP TAIL VDD sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=8 ad=16.24 as=20.3 pd=114.32 ps=142.9
-xm2 DN INN TAIL VDD sky130_fd_pr__pfet_01v8 w=112 l=0.5 nf=8 ad=16.24 as=20.3 pd=114.32 ps=142.9
+* 56 um2 a device (kit 5.86 mV um: 1.11 mV for the pair). w = 56 um at l = 1 um halves the
+* drain and source junctions and overlaps of the former w = 112 um, l = 0.5 um pair, which
+* DP, DN and the tail charge every decision; l = 2 um has |Vth| near 1.1 V and starves the
+* tail at ss. Body at VDD keeps the gate-to-well capacitance off the tail's swing.
+xm1 DP GP TAIL VDD sky130_fd_pr__pfet_01v8 w=56 l=1 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+xm2 DN GN TAIL VDD sky130_fd_pr__pfet_01v8 w=56 l=1 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 
 * LATCH
 * PMOS: l = 0.15 um for the lowest threshold, so DP and DN trip them with the pair still
@@ -77,6 +90,8 @@ xo2p QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xo2n QD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE ESTIMATES
+cw_gp GP VSS 2f
+cw_gn GN VSS 2f
 cw_dp DP VSS 2f
 cw_dn DN VSS 2f
 cw_oh OH VSS 1f

@@ -65,6 +65,23 @@ def read_window(path):
     return t_int, int(mode)
 
 
+def read_held(path):
+    """Read the rms (V) held on the gates when the sampling switches open, one number."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: no such file (the reset-phase .noise did not run)")
+    with open(path) as handle:
+        fields = handle.read().split()
+    if len(fields) != 1:
+        raise NoiseError(f"{path}: expected one value, found {len(fields)}")
+    try:
+        held = float(fields[0])
+    except ValueError:
+        raise NoiseError(f"{path}: not a number: {fields[0]!r}") from None
+    if not np.isfinite(held) or held <= 0:
+        raise NoiseError(f"{path}: the held noise {fields[0]} V is not positive")
+    return held
+
+
 def window_rms(f, s, t_int, points_per_lobe=16):
     """rms (V) of the input-referred noise S (V/sqrt(Hz) at rising f) averaged over a window of
     t_int seconds: the integral of S^2 sinc^2(pi f T) from f[0] to f[-1]."""
@@ -98,12 +115,17 @@ SIDES = ("lo", "hi")    # lowest and highest input common mode of a conversion
 
 
 def figures(folder):
-    """noise_lo_mv and noise_hi_mv from the two common modes' files, and noise_mv, the worse."""
+    """noise_lo_mv and noise_hi_mv from the two common modes' files, and noise_mv, the worse.
+    Each is the pair's noise over its window and the noise held on the gates, in quadrature."""
     values, windows, modes = {}, {}, set()
     for side in SIDES:
         f, s = read_spectrum(os.path.join(folder, f"cnoise_spectrum_{side}.txt"))
         t_int, mode = read_window(os.path.join(folder, f"cnoise_window_{side}.txt"))
-        values[f"noise_{side}_mv"] = window_rms(f, s, t_int) * 1e3
+        held = read_held(os.path.join(folder, f"cnoise_held_{side}.txt"))
+        window = window_rms(f, s, t_int)
+        values[f"window_{side}_mv"] = window * 1e3
+        values[f"held_{side}_mv"] = held * 1e3
+        values[f"noise_{side}_mv"] = float(np.hypot(window, held)) * 1e3
         windows[side] = t_int
         modes.add(mode)
     if len(modes) != 1:
@@ -126,7 +148,8 @@ def main(argv=None):
     spans = ", ".join(f"{windows[side] * 1e9:.1f} ns at the {side} common mode" for side in SIDES)
     print(f"note: noise_mv is an estimate from .noise (ngspice has no periodic noise analysis), "
           f"{'quiet' if mode else 'fast'} mode, input-referred, sinc^2 weighting of the integration "
-          f"window ({spans}), the worse of the two common modes")
+          f"window ({spans}) with the noise held on the gates added, the worse of the two common "
+          f"modes")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0

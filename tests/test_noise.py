@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from hwmeas.noise import NoiseError, figures, main, read_spectrum, read_window, window_rms
+from hwmeas.noise import NoiseError, figures, main, read_held, read_spectrum, read_window, window_rms
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 F = np.logspace(3, 10, 141)  # the bench's sweep: 1 kHz to 10 GHz, 20 points a decade
@@ -69,16 +69,42 @@ def test_negative_or_zero_density_is_refused():
         window_rms(F, s, 100e-9)
 
 
+def with_held(level, held):
+    return math.hypot(white_rms(level, 100e-9), held) * 1e3
+
+
 def test_the_worse_common_mode_is_the_figure_in_both_orders():
     values, windows, mode = figures(os.path.join(CASES, "noise_white"))
     assert windows == {"lo": pytest.approx(100e-9), "hi": pytest.approx(100e-9)}
     assert mode == 0
-    assert values["noise_lo_mv"] == pytest.approx(white_rms(2e-8, 100e-9) * 1e3, rel=3e-3)
-    assert values["noise_hi_mv"] == pytest.approx(white_rms(3e-8, 100e-9) * 1e3, rel=3e-3)
+    assert values["noise_lo_mv"] == pytest.approx(with_held(2e-8, 30e-6), rel=3e-3)
+    assert values["noise_hi_mv"] == pytest.approx(with_held(3e-8, 40e-6), rel=3e-3)
     assert values["noise_mv"] == values["noise_hi_mv"]
     values, _, mode = figures(os.path.join(CASES, "noise_white_lo_worse"))
     assert mode == 1
-    assert values["noise_mv"] == values["noise_lo_mv"] == pytest.approx(white_rms(3e-8, 100e-9) * 1e3, rel=3e-3)
+    assert values["noise_mv"] == values["noise_lo_mv"] == pytest.approx(with_held(3e-8, 40e-6), rel=3e-3)
+
+
+def test_the_held_noise_adds_in_quadrature_and_is_printed():
+    values, _, _ = figures(os.path.join(CASES, "noise_white"))
+    assert values["held_lo_mv"] == pytest.approx(0.030)
+    assert values["window_lo_mv"] == pytest.approx(white_rms(2e-8, 100e-9) * 1e3, rel=3e-3)
+    assert values["noise_lo_mv"] ** 2 == pytest.approx(values["window_lo_mv"] ** 2 + 0.030**2)
+
+
+def test_a_missing_held_noise_fails_with_no_figure(capsys):
+    with pytest.raises(NoiseError, match="no such file"):
+        read_held(os.path.join(CASES, "noise_noheld", "cnoise_held_hi.txt"))
+    assert main([os.path.join(CASES, "noise_noheld")]) == 1
+    assert "noise_mv" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["0\n", "-3e-5\n", "nan\n", "3e-5 4e-5\n", "held\n"])
+def test_a_held_noise_that_is_not_one_positive_number_is_refused(tmp_path, text):
+    path = tmp_path / "cnoise_held_lo.txt"
+    path.write_text(text)
+    with pytest.raises(NoiseError):
+        read_held(str(path))
 
 
 def test_main_prints_the_figures_and_a_note(capsys):
@@ -86,8 +112,8 @@ def test_main_prints_the_figures_and_a_note(capsys):
     out = capsys.readouterr().out
     assert "estimate from .noise" in out
     printed = dict(row.split(" = ") for row in out.splitlines() if " = " in row)
-    assert float(printed["noise_mv"]) == pytest.approx(0.067082, rel=3e-3)
-    assert float(printed["noise_lo_mv"]) == pytest.approx(0.044721, rel=3e-3)
+    assert float(printed["noise_mv"]) == pytest.approx(0.078102, rel=3e-3)
+    assert float(printed["noise_lo_mv"]) == pytest.approx(0.053852, rel=3e-3)
 
 
 def test_a_garbled_spectrum_fails_with_no_figure(capsys):

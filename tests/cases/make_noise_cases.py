@@ -22,8 +22,15 @@ def window(case, side, t_int, mode):
         handle.write(f"{t_int:e} {mode}\n")
 
 
+def held(case, side, rms):
+    with open(os.path.join(HERE, case, f"cnoise_held_{side}.txt"), "w") as handle:
+        handle.write(f"{rms:e}\n")
+
+
 def main():
-    for case in ("noise_white", "noise_white_lo_worse", "noise_garbled", "noise_nowindow", "noise_modes_differ"):
+    cases = ("noise_white", "noise_white_lo_worse", "noise_garbled", "noise_nowindow", "noise_modes_differ",
+             "noise_noheld")
+    for case in cases:
         os.makedirs(os.path.join(HERE, case), exist_ok=True)
         for name in os.listdir(os.path.join(HERE, case)):
             os.remove(os.path.join(HERE, case, name))
@@ -33,23 +40,38 @@ def main():
     spectrum("noise_white", "hi", 3e-8)
     window("noise_white", "lo", 100e-9, 0)
     window("noise_white", "hi", 100e-9, 0)
+    held("noise_white", "lo", 30e-6)
+    held("noise_white", "hi", 40e-6)
     spectrum("noise_white_lo_worse", "lo", 3e-8)
     spectrum("noise_white_lo_worse", "hi", 2e-8)
     window("noise_white_lo_worse", "lo", 100e-9, 1)
     window("noise_white_lo_worse", "hi", 100e-9, 1)
+    held("noise_white_lo_worse", "lo", 40e-6)
+    held("noise_white_lo_worse", "hi", 30e-6)
 
     # broken runs
     spectrum("noise_garbled", "lo", 2e-8, garble_row=40)
     spectrum("noise_garbled", "hi", 2e-8)
     window("noise_garbled", "lo", 100e-9, 1)
     window("noise_garbled", "hi", 100e-9, 1)
+    held("noise_garbled", "lo", 30e-6)
+    held("noise_garbled", "hi", 30e-6)
     spectrum("noise_nowindow", "lo", 2e-8)
     spectrum("noise_nowindow", "hi", 2e-8)
     window("noise_nowindow", "lo", 100e-9, 1)
+    held("noise_nowindow", "lo", 30e-6)
+    held("noise_nowindow", "hi", 30e-6)
     spectrum("noise_modes_differ", "lo", 2e-8)
     spectrum("noise_modes_differ", "hi", 2e-8)
     window("noise_modes_differ", "lo", 100e-9, 0)
     window("noise_modes_differ", "hi", 100e-9, 1)
+    held("noise_modes_differ", "lo", 30e-6)
+    held("noise_modes_differ", "hi", 30e-6)
+    spectrum("noise_noheld", "lo", 2e-8)
+    spectrum("noise_noheld", "hi", 2e-8)
+    window("noise_noheld", "lo", 100e-9, 0)
+    window("noise_noheld", "hi", 100e-9, 0)
+    held("noise_noheld", "lo", 30e-6)
 
 
 if __name__ == "__main__":
