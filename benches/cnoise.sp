@@ -78,8 +78,8 @@ xcsn INNS 0 sky130_fd_pr__cap_mim_m3_1 w=37.9 l=37.9
 xs INPS INNS CLKS QEN DECS vddc 0 hw_comp
 xls DECS 0 0 vddl vddl DECSB sky130_fd_sc_hd__inv_1
 
-* RDY precharged, as before every decision, so the operating point has the tail on
-.nodeset v(xn.Q)=0 v(xn.QB)=1.8 v(xn.RDY)=1.8 v(xn.DONE)=0
+* SETB and RSTB precharged, as before every decision, so the operating point has the tail on
+.nodeset v(xn.Q)=0 v(xn.QB)=1.8 v(xn.SETB)=1.8 v(xn.RSTB)=1.8 v(xn.DONE)=0
 
 .control
 set num_threads=1

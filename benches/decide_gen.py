@@ -204,7 +204,7 @@ def deck():
     for i in reversed(range(16)):
         w(f".ic v(xcol.xbit{i}.q)={{w{i}*vdda}} v(xcol.xbit{i}.qb)={{(1 - w{i})*vdda}}"
           f" v(xcol.xbit{i}.b1)={{(1 - w{i})*vdda}} v(xcol.xbit{i}.b2)={{w{i}*vdda}}")
-    w(".ic v(xcmp.Q)=0 v(xcmp.QB)={vdd} v(xcmp.RDY)={vdd} v(xcmp.DONE)=0")
+    w(".ic v(xcmp.Q)=0 v(xcmp.QB)={vdd} v(xcmp.SETB)={vdd} v(xcmp.RSTB)={vdd} v(xcmp.DONE)=0")
     w("")
 
     decisions = decision_list()
