@@ -57,11 +57,13 @@ xcq2 CQN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * on a resolved latch and never on the outputs' common-mode rise, and never both.
 xcbp CLKB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcbn CLKB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* SETB and RSTB precharged in reset, kept by weak l = 2 um PMOS until DONE
+* SETB and RSTB precharged in reset; once one falls, the other is held by its keeper.
+* No keeper fights the discharge, so DONE follows the first volt of OH. While the pair
+* integrates both float, held up by the precharge PMOS's leakage (under 1 mV in 2 us at ff).
 xps SETB CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpr RSTB CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xks SETB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkr RSTB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xks SETB RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkr RSTB SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * l = 0.5 um: both sit at VDD while the pair integrates, and their leakage lands on the
 * outputs, equal on each whatever the previous decision
 xds SETB OH OL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -91,14 +91,17 @@ AFTER_OUTPUTS = "* COMPLETION"
 RAMP = 2e-6
 
 
-def level_deck(cell, process, vdd, temp, seed, data):
+def level_deck(cell, process, vdd, temp, seed, data, forced=False):
+    """With forced, DONE is driven high ahead of the ramp in place of its own gate."""
     text = Path(cell).read_text()
     body = text[text.index(AFTER_OUTPUTS):text.index(".ends")]
-    keep = [line for line in body.splitlines() if line.startswith("x")]
+    keep = [line for line in body.splitlines() if line.startswith("x")
+            and not (forced and line.split()[1] == "DONE")]
     lines = ["latch level: OH that sets hw_comp's output latch"]
     lines += header(process, vdd, temp, 0, seed)
     lines += [".subckt part OH OL CLKC DEC VDD VSS"] + keep + [".ends",
               f"vdd vdd 0 {vdd}",
+              f"vdone xp.done 0 pwl(0 0 15n 0 15.2n {vdd})" if forced else "",
               f"vclk clkc 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)",
               f"voh oh 0 pwl(0 0 20n 0 {20e-9 + RAMP:.6g} 1.2)",
               "vol ol 0 0.02",
@@ -161,9 +164,10 @@ def one(args, seed):
 
 
 def one_level(args, seed):
-    folder = Path(args.out).resolve() / f"level_{args.process}_{args.vdd}_{args.temp}" / f"s{seed}"
+    folder = Path(args.out).resolve() / f"level{'_forced' if args.forced else ''}_{args.process}_{args.vdd}_{args.temp}" / f"s{seed}"
     data = folder / "wave.txt"
-    run(folder, level_deck(Path(args.cell).resolve(), args.process, args.vdd, args.temp, seed, data))
+    run(folder, level_deck(Path(args.cell).resolve(), args.process, args.vdd, args.temp, seed, data,
+                           args.forced))
     if not data.exists():
         return seed, None
     result = levels(args.vdd, data)
@@ -191,6 +195,7 @@ def main(argv=None):
     parser.add_argument("--quiet", type=int, default=1)
     parser.add_argument("--seeds", default="1-50")
     parser.add_argument("--levels", action="store_true", help="OH's set level instead of decisions")
+    parser.add_argument("--forced", action="store_true", help="with --levels, DONE driven high")
     parser.add_argument("-j", type=int, default=3)
     parser.add_argument("--out", default=str(ROOT / "build" / "latch"))
     args = parser.parse_args(argv)
@@ -200,7 +205,13 @@ def main(argv=None):
     if args.levels:
         with ThreadPoolExecutor(args.j) as pool:
             results = list(pool.map(lambda s: one_level(args, s), seeds))
-        return report_levels(f"{args.process} {args.vdd} V {args.temp} C seeds {args.seeds}", results)
+        label = f"{args.process} {args.vdd} V {args.temp} C seeds {args.seeds}"
+        if args.forced:
+            dec = np.array([r[1] for _, r in results if r])
+            print(f"{label}, DONE driven: DEC follows at OH {dec.min():.3f} to {dec.max():.3f} V, mean"
+                  f" {dec.mean():.3f} V, sigma {dec.std() * 1e3:.1f} mV; no data {[s for s, r in results if not r]}")
+            return 0
+        return report_levels(label, results)
 
     with ThreadPoolExecutor(args.j) as pool:
         results = list(pool.map(lambda s: one(args, s), seeds))
