@@ -58,8 +58,9 @@ xcq2 CQN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcbp CLKB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcbn CLKB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * SETB and RSTB precharged in reset; once one falls, the other is held by its keeper.
-* No keeper fights the discharge, so DONE follows the first volt of OH. While the pair
-* integrates both float, held up by the precharge PMOS's leakage (under 1 mV in 2 us at ff).
+* No keeper fights the discharge, so DONE cuts the tail a few ns sooner than with one. While
+* the pair integrates both float, held up by the precharge PMOS's leakage (0.3 mV in 2 us at
+* ff, 125 C).
 xps SETB CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpr RSTB CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xks SETB RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
