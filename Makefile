@@ -5,7 +5,7 @@ CONFIGS := signoff/humwell.toml signoff/column.toml
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 TODAY = $(shell date -u +%Y-%m-%d)
 
-.PHONY: all deps demo test pytest signoff build gds corners crossings clean
+.PHONY: all deps demo test pytest signoff build gds corners crossings latch clean
 all: build
 
 include mk/rtl.mk
@@ -48,6 +48,15 @@ crossings: deps build
 	$(SIGNOFF) sim mk/crossings.toml settle write decide colshare --out build/crossings || true
 	$(PYTHON) doc/readme_results.py --record build/crossings doc/crossings.md \
 	    "make crossings on commit $(COMMIT), $(TODAY)"
+
+# the comparator's output latch against its pair over 50 mismatch samples, at the corners
+# where the winning output is lowest and the latch's devices weakest
+LATCH_RUNS := "tt 1.8 70 1" "tt 1.62 70 1" "ss 1.62 0 1" "ss 1.62 0 0" "ss 1.8 0 1" "ss 1.8 0 0" \
+	"ff 1.62 70 1" "ff 1.62 70 0" "ff 1.8 70 1" "ff 1.8 70 0"
+latch: deps
+	status=0; for run in $(LATCH_RUNS); do set -- $$run; \
+	    $(PYTHON) -m hwmeas.latch --process $$1 --vdd $$2 --temp $$3 --quiet $$4 --seeds 1-50 -j 3 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
