@@ -343,3 +343,36 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     1.96e-13 C (windows stepped at 100 ns). Fix: the running integral of the supply current,
     read at both ends of each window (the last window ends 1 ns before the run does). At tt in
     fast mode with 0xA5C3 the figure went from 0.395 to 0.375 pJ (commit dab97aa).
+
+## The comparator's sampling front end and output latch
+
+61. **Unequal kickback closed by sampling the inputs onto held gates (fix of 40).** CLKC-gated
+    NMOS switches put COL and DACN on the pair's gates while the comparator is in reset, with
+    98 fF of MIM on each gate, and open before the tail turns on. The tail's and the integrating
+    nodes' kick then lands on the held gates, equal on both, and not on the plates that the
+    bit's bias inverter holds unequally at 0 C. The pair became w 56 l 1 (the same area, half the
+    junctions). decide on the extracted column: 0 wrong decisions wherever a figure exists, the
+    mean kick difference at most 0.097 mV a run and the worst single decision 0.197 mV (ff,
+    quiet), against 1.05 to 2.9 mV before.
+62. **The output latch missed the pair's decision (closes 57).** Two series NMOS gated by OH and
+    DONE had to pull QB below its keeper inverter's trip against an l = 1 um PMOS at full drive.
+    That needs OH at 0.78 to 0.93 V by corner and sample, while the winning output, floating once
+    the tail is cut, holds only about 0.75 to 0.95 V. A comparator-only mismatch run
+    (hwmeas/latch.py, `make latch`, seeds 1 to 50) reproduced it on the old comparator: 9 of 50
+    samples at tt, 70 C, quiet, 1.8 V and 21 of 50 at 1.62 V, each with QB stuck near 1.4 V as
+    in thresh's sample 2. Fix: SETB and RSTB are precharged in reset and discharged by the
+    output-sensing NMOS (gate on one output, source on the other), they drive a NAND set/reset
+    latch, and DONE is their NAND. Every decision that raises DONE is latched: 0 of 50 at ten
+    conditions (tt, ss and ff; 1.62 and 1.8 V; both modes where run), lowest winning output
+    0.72 to 1.15 V.
+63. **Decision energy (closes 41).** DONE carried two l = 2 um keeper gates and the ratioed set
+    path fought its keepers at every decision (0.12 to 0.14 pJ in a comparator-only split). With
+    the latch of 62 and minimum keepers cross-coupled between SETB and RSTB, decide read 0.297 pJ
+    at tt in fast mode with 0xA5C3 (limit 0.3 pJ), with noise, kick and errors unchanged.
+64. **Open: decide has no figure in quiet mode at ff.** The bench sets ±0.3 mV at its judged
+    conversions from a calibration conversion, and refuses a run whose judged input lies outside
+    0.15 to 0.45 mV. In quiet mode at ff COL - DACN at one judged conversion drifted to 0.455 and
+    0.467 mV (0xFFFE and 0xA5C3); every one of the 16 judged decisions was right when read from
+    the log. The drift from the calibration changes with the conversion's history (100 to 260 uV,
+    also 195 uV on the old comparator); charge left on the held gates and returned at each
+    sampling is the likely cause, not yet checked. The setup check stays as it is.
