@@ -207,14 +207,14 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     trtol = 1 did not help. Fix: a breakpoint grid (2 ns fast, 4 ns quiet) for 125 points after
     each near-balance CLKC fall, which agrees with a 1 ns grid. func and thresh use the plain
     step still; their near-balance decisions are where this matters.
-40. **Open: unequal kickback at ss and snfp.** The comparator kicks each input by 6 to 10 mV. The
+40. **Unequal kickback at ss and snfp (closed by 61).** The comparator kicks each input by 6 to 10 mV. The
     DAC's plates sit behind NMOS switches gated at VDD, while the column's active plates sit behind
     the bit's bias inverter, which at 0 C cannot hold them through a 100 to 300 ns decision, so COL
     takes 1 to 3 mV more of the kick than DACN and decide makes 1 or 2 errors at +-0.3 mV at ss and
     snfp (0 at tt, ff and fnsp). With a scratch column whose bias devices were made very large the
     errors vanished (kicks 7.26 and 7.49 mV at ss), so the fix lies in the plate's hold, or in a
     smaller common kick. Listed in signoff/pending.
-41. **Open: comparator energy 0.38 pJ a decision** at tt in fast mode (0.389 pJ on the extracted
+41. **Comparator energy 0.38 pJ a decision (closed by 63)** at tt in fast mode (0.389 pJ on the extracted
     column; limit 0.3 pJ). Most of it charges DP and DN (40 to 70 fF each to about 1.15 V), the
     winning output (about 43 fF) and the tail node back from its reset droop (about 200 fF).
     Low-Vt latch NMOS or a narrower latch PMOS saved only 5 to 10% in scratch runs. Listed in
@@ -304,7 +304,7 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
       sample 4's stop on "timestep too small" at 2 ns (failure 53). Adopted.
     A sample still needs about 34 conversions and the 74-cycle preamble, so CI's 15-minute cut
     leaves every sample without a figure. Listed in signoff/pending (bench-time).
-57. **Open: in mismatch sample 2 the comparator's output latch never sets** (tt, 70 C, 0.45 V,
+57. **In mismatch sample 2 the comparator's output latch never sets (closed by 62)** (tt, 70 C, 0.45 V,
     quiet, extracted column; failure 53's count 0). With one row active COL stood 27.9 mV above
     DACN at the last trial, the pair resolved (OH 0.86 V, OL 0.05 V) and DONE rose, but QB fell
     only to 1.28 V through the set path, so Q stayed low and every decision of both conversions
@@ -372,7 +372,7 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
 64. **Open: decide has no figure in quiet mode at ff.** The bench sets ±0.3 mV at its judged
     conversions from a calibration conversion, and refuses a run whose judged input lies outside
     0.15 to 0.45 mV. In quiet mode at ff COL - DACN at one judged conversion drifted to 0.455 and
-    0.467 mV (0xFFFE and 0xA5C3); every one of the 16 judged decisions was right when read from
+    0.467 mV with the two patterns; every one of the 16 judged decisions was right when read from
     the log. The drift from the calibration changes with the conversion's history (100 to 260 uV,
     also 195 uV on the old comparator); charge left on the held gates and returned at each
     sampling is the likely cause, not yet checked. The setup check stays as it is.
