@@ -139,13 +139,15 @@ carries it is not built yet (also in signoff/pending).
      - A search steered by decisions, brackets of 0.5 mV or less, the worse edge reported, a
        wider bracket fails the sample.
      - thresh; one sample run twice.
-     - shown; one sample run twice gave identical figures
+     - shown; one sample run twice gave identical figures, again after the step control of
+       failure 59
    * - DR18
      - Decisions contradicted the pair's own figure in several samples.
      - high
      - Cause traced with the latch nodes saved; completion only on a resolved latch.
      - decide; thresh.crossed at 0 (project row thresh_crossed).
-     - cause found (failure 47); row thresh_crossed
+     - cause found (failure 47); the tight tolerance gave way to a short step while each trial
+       resolves (failure 59); row thresh_crossed
    * - DR19
      - A gate-level estimate of the first hw_sar gave 0.91 uW.
      - high
@@ -196,7 +198,8 @@ carries it is not built yet (also in signoff/pending).
      - high
      - Low-Vt bias NMOS, 8 um at l 0.5.
      - settle with 0xFFFE and 0xA5C3 at ss and snfp (zero_us, zero_end_mv).
-     - shown in settle; decide misses at ss and snfp (comp-kickback)
+     - shown in settle; the comparator's held gates took the kick off the plates (failure 61):
+       decide 0 wrong decisions wherever it gives a figure, none in quiet mode at ff (failure 64)
    * - DR27
      - A 12 um forward-biased bias PMOS costs 13 nA a stored 1 at tt and 15 fF on b1.
      - medium
@@ -215,7 +218,8 @@ carries it is not built yet (also in signoff/pending).
      - OH and OL on NMOS gates only; the difference sensed by an NMOS gated by one output with
        its source on the other.
      - decide's energy a decision; power.
-     - completion shown; energy open (0.39 pJ, decide_energy)
+     - shown: a NAND output latch set from precharged SETB and RSTB (failures 62, 63), 0.297 pJ
+       at tt in fast mode
    * - DR30
      - DEC valid half a cycle after CLKC falls is the very edge that keeps it.
      - medium
