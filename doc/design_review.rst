@@ -169,9 +169,11 @@ carries it is not built yet (also in signoff/pending).
    * - DR22
      - A whole sign-off run took about 335 core-minutes.
      - medium
-     - The new thresh search; rows at extra corners moved to ``make corners``.
+     - The new thresh search; rows at extra corners moved to ``make corners``; thresh at the
+       default tolerances with a short step only while trials resolve (failure 59).
      - CI's time.
-     - open (bench-time in signoff/pending)
+     - open: a thresh sample fell from about 25 to about 10 core-minutes, the whole run is still
+       about twice the aim (bench-time in signoff/pending)
    * - DR23
      - pytest judged the logic's lock figures; slips were text replacements.
      - medium
