@@ -227,7 +227,8 @@ carries it is not built yet (also in signoff/pending).
      - medium
      - A settling bound measured by decide and used in the SDC.
      - decide prints t_dec_ns; the flow's slack_slow.
-     - open: decide prints 134 ns in fast mode and 290 ns in quiet mode at ss; the SDC comes with the flow
+     - open: decide prints 124 ns in fast mode and 286 ns in quiet mode at ss (run C in the
+       README); the SDC comes with the flow
    * - R1
      - Request capture and back-pressure were undefined: one pulse of start could give 8 or 16.
      - medium

@@ -51,44 +51,75 @@ matched by netgen's LVS. Every bench of the whole column simulates its extracted
 each multi-finger transistor written as one device with nf). The other blocks are schematics with
 junction areas and estimated wire loads, and DACN's wire load copies COL's extracted wiring.
 
-Figures come from two runs. Run V is a whole `signoff run` on a clean clone of commit 39ebb63,
-in which func stopped on a deck error fixed afterwards (failure 52) and the thresh samples were
-stopped after two had failed. Run F is `signoff sim signoff/humwell.toml func --at quiet=0` on
-commit 638c0f2, with the fixed deck. Run R is the same command at tt, ff and snfp on commit
-7e074a6, after func's reset reading was split into the held level and the write edges' kick
-(failure 55), and run S the same at ss and fnsp on commit 4dbd6df. Run Q is func in quiet mode
-at every corner on commit b828802, after the CI script's run of b31a2af had shown quiet-mode
-count errors with a coarser step setting (failure 58). Rows that are not met stand
-in signoff/pending.
+The table below is signoff's own specification table of one whole run, named above it, copied
+in by doc/readme_results.py. Its status column says "on the schematic" for every row, because
+this configuration is of kind models, although each bench of the whole column simulates the
+extracted hw_column. Rows that are not met, and the parts not built yet (the model, the logic's
+bench and reset test, the flow and the total power), stand in signoff/pending.
 
-| row | limit | worst | where | run | status |
-|---|---|---|---|---|---|
-| function_tt, function: read and count errors, fast mode | 0 | 0 | every corner | F | met, extracted |
-| count_errors, quiet mode | 0 | 0 | every corner | Q | met, extracted |
-| count_errors_040, quiet, 0.40 V (stretch) | 0 | 0 | every corner | Q | met, extracted |
-| startup: bits wrong after the power-on write | 0 | 0 | every corner | F | met, extracted |
-| unit_cap_share | >= 85% | 92.91% | ff | V | met, extracted |
-| column_share (signoff/column.toml) | >= 85% | met at tt, ss, ff | | V | met, extracted |
-| dac_match, C_DACN/C_COL - 1 | +-0.15% | -0.016% | fnsp | V | met, extracted |
-| hold_snm, mean - 3 sigma of 30 | >= 60 mV | met, about 180 mV | | V | met, schematic |
-| snm_gain (stretch) | >= 15 mV | 15.53 mV | ff | V | met, schematic |
-| write_time, 0 C | <= 2 us | 0.564 us | ss | V | met, extracted |
-| comp_noise_fast, estimate from .noise | <= 0.8 mV | 0.156 mV | ff | V | met |
-| comp_noise_quiet, estimate from .noise | <= 0.4 mV | 0.097 mV | ff | V | met |
-| threshold_error, 3 sigma of 25 | <= 6 mV | no figure | tt, 70 C, quiet | V | pending |
-| power_analog, fast, 100 kS/s | <= 1 uW | 0.291 uW | tt | V | met |
-| plate_settle, 0xA5C3 and 0xFFFE | <= 1.5 us | 0.590 us | ss | V | met, extracted |
-| plate_zero | <= 1.5 us | 0.492 us | ss | V | met, extracted |
-| plate_excursion | <= 10% | 7.89% | ss, 0xFFFE | V | met, extracted |
-| func_excursion | <= 10% | 7.79% | fnsp | F | met, extracted |
-| reset_plate, held level | <= 2 mV | 0.085 mV | fnsp | R, S | met at every corner, extracted |
-| reset_kick, write edges included | <= 2 mV | 20.5 mV | ff | F | missed, extracted |
-| decide_errors at +-0.3 mV | 0 | 2 | ss, snfp | V | missed, extracted |
-| decide_energy, fast | <= 0.3 pJ | 0.395 pJ | tt | V | missed, extracted |
-| model, logic bench, reset test, flow, total power | | not built | | | pending |
+<!-- results: made by doc/readme_results.py from a sign-off run's table; do not edit by hand -->
 
-DEC settles within 134 ns of CLKC's fall in fast mode and 290 ns in quiet mode at ss (run V,
-bench decide). The extracted column is 4178 um2; the worst row couples 0.018 fF from X to COL.
+Run C: `.ci/run` (make test) on a clean clone of commit 8a31bf4 with an empty HOME, 2026-12-24, 71 minutes on 8 cores. humwell: SIGNOFF OPEN (every failing row stands in signoff/pending); column: SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole column at typical: bits read back wrong plus counts converted wrong | at most 0 | 0 |  | tt quiet=0 | 0 | 0 | met on the schematic |
+| Whole column at every corner: bits read back wrong plus counts converted wrong | at most 0 | 0 |  | tt quiet=0 | 0 | 0 | met on the schematic |
+| Count errors over all 17 counts, both modes, every corner, extracted column | at most 0 | 0 |  | tt quiet=0 | 0 | 0 | met on the schematic |
+| Bits whose wells disagree with their stored value after the array supply ramps up | at most 0 | 0 |  | tt quiet=0 | 0 | 0 | met on the schematic |
+| Column unit capacitance as a share of the column node's total | at least 85 | 89.974 | % | ff | 89.974 | 90.462 | met on the schematic |
+| Hold SNM of the bit, mean minus 3 sigma, at 0.45 V, schematic | at least 60 | 145.88 | mV | fnsp vdda=0.45, 3sigma of 30 samples | 145.88 | 222.92 | met on the schematic |
+| Both data values written at 0.45 V and 0 C, extracted column | at most 2 | 0.56413 | us | ss temp=0 vdda=0.45 | 0.075746 | 0.56413 | met on the schematic |
+| Comparator input-referred noise, quiet mode, rms (estimate from .noise) | at most 0.4 | 0.2672 | mV | ff quiet=1 | 0.2093 | 0.2672 | met on the schematic |
+| Comparator input-referred noise, fast mode, rms (estimate from .noise) | at most 0.8 | 0.3064 | mV | ff quiet=0 | 0.2333 | 0.3064 | met on the schematic |
+| Worst decision threshold error from the ideal half-count level, at the column node, no trim, 3 sigma, through a quiet conversion at 70 C | at most 6 | 3.8855 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -0.85017 | 3.8855 | met on the schematic |
+| Analog blocks' power on transistors, fast mode, 100 kS/s | at most 1 | 0.24891 | uW | tt quiet=0 | 0.24891 | 0.24891 | met on the schematic |
+| Routed logic's power, fast mode, 100 kS/s | at most 1 |  | uW |  |  |  | not measured |
+| Model code thresholds against the transistors' at every corner, both modes | at most 3 |  | mV |  |  |  | not measured |
+| Self-checking SAR bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Count errors in quiet mode at a 0.40 V array supply | at most 0 | 0 |  | tt quiet=1 vdda=0.4 | 0 | 0 | met on the schematic (stretch) |
+| Hold SNM above a plain 6T cell of equal device sizes, at 0.45 V | at least 15 | 15.53 | mV | ff vdda=0.45 | 15.53 | 74.51 | met on the schematic (stretch) |
+| Signed error of threshold 1 (between counts 0 and 1) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 5.0613 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.7707 | 5.0613 | met on the schematic |
+| Signed error of threshold 2 (between counts 1 and 2) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.7465 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.4268 | 4.7465 | met on the schematic |
+| Signed error of threshold 3 (between counts 2 and 3) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.8079 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.4676 | 4.8079 | met on the schematic |
+| Signed error of threshold 4 (between counts 3 and 4) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.7951 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.5092 | 4.7951 | met on the schematic |
+| Signed error of threshold 5 (between counts 4 and 5) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.816 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.5132 | 4.816 | met on the schematic |
+| Signed error of threshold 6 (between counts 5 and 6) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.8614 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.5682 | 4.8614 | met on the schematic |
+| Signed error of threshold 7 (between counts 6 and 7) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.7653 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.5775 | 4.7653 | met on the schematic |
+| Signed error of threshold 8 (between counts 7 and 8) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.7444 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.4339 | 4.7444 | met on the schematic |
+| Signed error of threshold 9 (between counts 8 and 9) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.8023 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.4262 | 4.8023 | met on the schematic |
+| Signed error of threshold 10 (between counts 9 and 10) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.5893 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.4786 | 4.5893 | met on the schematic |
+| Signed error of threshold 11 (between counts 10 and 11) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.645 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.4445 | 4.645 | met on the schematic |
+| Signed error of threshold 12 (between counts 11 and 12) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.6174 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.4524 | 4.6174 | met on the schematic |
+| Signed error of threshold 13 (between counts 12 and 13) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.4653 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.2697 | 4.4653 | met on the schematic |
+| Signed error of threshold 14 (between counts 13 and 14) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.5263 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.3771 | 4.5263 | met on the schematic |
+| Signed error of threshold 15 (between counts 14 and 15) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.4537 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.3528 | 4.4537 | met on the schematic |
+| Signed error of threshold 16 (between counts 15 and 16) at the column node, mean +-3 sigma, quiet, 70 C | at least -6, at most 6 | 4.5735 | mV | tt quiet=1 temp=70 vdda=0.45, 3sigma of 25 samples | -4.4017 | 4.5735 | met on the schematic |
+| C_DACN / C_COL - 1, the reference's gain error against the column (the plan, section Budgets) | at least -0.15, at most 0.15 | -0.039617 | % | ff | -0.039617 | -0.025646 | met on the schematic |
+| Column node within 0.2 mV after every row switches on, weights 0xA5C3 and 0xFFFE | at most 1.5 | 0.60127 | us | ss pattern=42435 vdda=0.45 | 0.17586 | 0.60127 | met on the schematic |
+| Weight-0 plates kicked by the column node back within 1 mV of VSS | at most 1.5 | 0.50206 | us | ss pattern=42435 vdda=0.45 | 0.16101 | 0.50206 | met on the schematic |
+| Highest weight-0 plate 8 us after the rows switch on | at most 1000 | 17.059 | uV | snfp pattern=65534 vdda=0.45 | 5.814 | 17.059 | met on the schematic |
+| Bits flipped while every row computes | at most 0 | 0 |  | ss pattern=42435 vdda=0.45 | 0 | 0 | met on the schematic |
+| Other bits of the column flipped by a write | at most 0 | 0 |  | tt vdda=0.45 | 0 | 0 | met on the schematic |
+| Wrong counts in the power workload (the power figure counts only with right counts) | at most 0 | 0 |  | tt quiet=0 | 0 | 0 | met on the schematic |
+| Storage nodes' worst excursion while computing, share of VDDA | at most 10 | 8.1614 | % | fnsp quiet=0 | 4.6641 | 8.1614 | met on the schematic |
+| Highest bottom plate of the column, the DAC and the offset while RST holds them at VSS, from 50 ns after each clock edge | at most 2 | 0.043197 | mV | ss quiet=0 | 0.019229 | 0.043197 | met on the schematic |
+| Highest bottom plate of the column, the DAC and the offset at any time while RST holds them, write edges included | at most 2 | 22.867 | mV | ff quiet=0 | 14.559 | 22.867 | missed on the schematic |
+| Analog blocks' power, fast mode, 100 kS/s, within the split that leaves the logic its share | at most 0.34 | 0.24891 | uW | tt quiet=0 | 0.24891 | 0.24891 | met on the schematic |
+| Storage nodes' worst move while every row switches on, share of VDDA | at most 10 | 7.7727 | % | ss pattern=65534 vdda=0.45 | 6.1146 | 7.7727 | met on the schematic |
+| Wrong decisions at +-0.3 mV between the column node and the DAC, after either previous decision, weights 0xA5C3 and 0xFFFE | at most 0 |  |  |  |  |  | not measured |
+| Comparator energy a decision from its own VDD, mean over the decisions of the decide run | at most 0.3 | 0.29029 | pJ | tt pattern=42435 quiet=0 | 0.29029 | 0.29029 | met on the schematic |
+| Widest final bracket of opposite decisions in a sample's threshold search | at most 500 | 500 | uV | tt quiet=1 temp=70 vdda=0.45 sample 2 | 329.25 | 500 | met on the schematic |
+| Thresholds whose decisions crossed (a high decision below a low one) in a sample | at most 0 | 0 |  | tt quiet=1 temp=70 vdda=0.45 sample 1 | 0 | 0 | met on the schematic |
+
+<!-- end of results -->
+
+DEC settles within 124 ns of CLKC's fall in fast mode and 286 ns in quiet mode at ss (run C,
+bench decide). The threshold search needed 30 to 35 conversions a sample in run C. The extracted column is 4178 um2; the worst row couples 0.018 fF from X to COL.
 
 ![hw_column layout](doc/hw_column_layout.png)
 
@@ -98,6 +129,7 @@ bench decide). The extracted column is 4178 um2; the worst row couples 0.018 fF 
     make test       # pytest, then `signoff run` on every configuration in signoff/, whole
     make corners    # write, power and thresh at every corner of the lock; recorded in doc/corners.md
     make crossings  # each block's short benches at the crossings of the ranges; doc/crossings.md
+    make latch      # the comparator's output latch against its pair, 50 mismatch samples a corner
 
 `make test` is the test command that CI runs (`.ci/run`, which first installs what it uses).
 Each target installs numpy, scipy and pytest first and leaves its runs in build/.
@@ -119,7 +151,8 @@ Each target installs numpy, scipy and pytest first and leaves its runs in build/
 - rtl/: the SAR logic. benches/sv/ and benches/lib/: the bench-only users of the logic and the
   d_cosim harness with its kit interface cells.
 - benches/: plain ngspice decks, one a bench, and the command bench thresh (hwmeas/thresh.py).
-- hwmeas/: measurement code (SNM flip point, noise integration, threshold search) with its tests
+- hwmeas/: measurement code (SNM flip point, noise integration, threshold search, the output
+  latch's mismatch run) with its tests
   in tests/ and their inputs in tests/cases/. tests/faults/: the planted faults' patches.
 - signoff/: the configurations (humwell.toml, column.toml), the locked limits (equal copies), the
   threshold rows (thresh_rows.toml, made by thresh_rows.py) and the pending list. mk/: the
