@@ -336,8 +336,10 @@ last. A failure that is not fixed yet says so and names its row in signoff/pendi
     decided as the tight run did, and sample 5 gave a figure (worst 1.47 mV). A sample now needs
     about 12 to 13 core-minutes (samples 1 and 5), against about 17 to 23 with the tight
     tolerance. Sample 2, which failure 57 left without a figure, converted every time under the
-    first fix (worst 2.28 mV); failure 57 stays open until the comparator's output latch is shown
-    to set with margin.
+    first fix (worst 2.28 mV); the output latch itself was mended later (failure 62). With the
+    new comparator a sample took 9.4 to 9.8 core-minutes (samples 1 to 3), and run C in the
+    README gave threshold_error 3.89 mV (3 sigma of 25) and every signed threshold within
+    -4.77 to +5.06 mV.
 60. **decide read the comparator's energy about 5% high.** Its meas integ over each one-period
     window returned 3.78e-13 C on some windows where integrating the same current vector gave
     1.96e-13 C (windows stepped at 100 ns). Fix: the running integral of the supply current,
