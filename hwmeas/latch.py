@@ -124,9 +124,12 @@ def levels(vdd, data):
 
 
 def judge(decisions, period, vdd, data):
-    """A row per decision: the pair's side, DEC, both outputs and Q/QB 5 ns before reset."""
+    """A row per decision: the pair's side, DEC, both outputs and Q/QB 5 ns before reset; None
+    when the run stopped before the last decision was read."""
     table = np.loadtxt(data)
     time = table[:, 0]
+    if time[-1] < len(decisions) * period - 5e-9:
+        return None
     oh, ol, dec, done, q, qb = (table[:, 2 * i + 1] for i in range(6))
     rows = []
     for k, (common, step) in enumerate(decisions):
@@ -180,10 +183,11 @@ def report_levels(label, results):
     dec = np.array([r[1] for _, r in results if r])
     lag = dec - done
     late = [seed for seed, r in results if r and not r[1] - r[0] < 0.005]
+    missing = [s for s, r in results if not r]
     print(f"{label}: OH at DONE {done.min():.3f} to {done.max():.3f} V, at DEC {np.nanmin(dec):.3f} to"
           f" {np.nanmax(dec):.3f} V; DEC later than DONE by over 5 mV of OH in {len(late)} samples {late};"
-          f" largest lag {np.nanmax(lag) * 1e3:.1f} mV; no data {[s for s, r in results if not r]}")
-    return 1 if late else 0
+          f" largest lag {np.nanmax(lag) * 1e3:.1f} mV; no data {missing}")
+    return 1 if late or missing else 0
 
 
 def main(argv=None):
@@ -208,9 +212,10 @@ def main(argv=None):
         label = f"{args.process} {args.vdd} V {args.temp} C seeds {args.seeds}"
         if args.forced:
             dec = np.array([r[1] for _, r in results if r])
+            missing = [s for s, r in results if not r]
             print(f"{label}, DONE driven: DEC follows at OH {dec.min():.3f} to {dec.max():.3f} V, mean"
-                  f" {dec.mean():.3f} V, sigma {dec.std() * 1e3:.1f} mV; no data {[s for s, r in results if not r]}")
-            return 0
+                  f" {dec.mean():.3f} V, sigma {dec.std() * 1e3:.1f} mV; no data {missing}")
+            return 1 if missing else 0
         return report_levels(label, results)
 
     with ThreadPoolExecutor(args.j) as pool:

@@ -42,6 +42,12 @@ def test_a_missed_set_is_caught(tmp_path):
     assert [row["took"] for row in rows] == [True, True, False, True]
 
 
+def test_a_run_that_stopped_early_gives_no_rows(tmp_path):
+    path = tmp_path / "wave.txt"
+    decisions_wave(path, [True, False, True], [True, False, True])
+    assert judge([(0.015, 0.03)] * 4, PERIOD, VDD, path) is None
+
+
 def test_levels_read_oh_where_each_signal_rises(tmp_path):
     path = tmp_path / "wave.txt"
     time = np.linspace(0, 1e-6, 1001)
