@@ -231,9 +231,9 @@ carries it is not built yet (also in signoff/pending).
      - medium
      - A settling bound measured by decide and used in the SDC.
      - decide prints t_dec_ns; the flow's slack_slow.
-     - shown: decide prints 124 ns in fast mode and 286 ns in quiet mode at ss (run C in the
-       README); the SDC gives DEC 130 ns after the clock's fall, and the decision latches borrow
-       it within their low half at both corners (failure 79)
+     - shown: decide's mid-range decisions settle in 122.5 ns fast and 283.3 ns quiet at ss
+       (run E), inside the SDC's 130 ns; code 16's trial with every row active settles later,
+       within the low half (func); latches borrow it (failure 79)
    * - DR31
      - cnoise referred the pair's window noise to its held gate, not to COL; the held gate's
        capacitance grows once the tail turns on, so a difference on COL reaches the pair scaled

@@ -33,8 +33,11 @@ set_input_delay {*}$outside -min 1 $requests
 set_output_delay {*}$outside -max 200 [get_ports {count[*] done ready}]
 set_output_delay {*}$outside -min 0 [get_ports {count[*] done ready}]
 
-# DEC settles within 124 ns of CLKC's fall at ss in fast mode (bench decide); CLKC falls with the
-# clock's falling edge, and 6 ns more covers the path from the clock pin to the CLKC port.
+# For decisions near the middle of the range (bench decide, 5 and 7 rows active), DEC settles
+# within 122.5 ns of CLKC's fall at ss in fast mode (run E). CLKC falls with the clock's falling
+# edge, and 6 ns more covers the path from the clock pin to the CLKC port. The 130 ns covers those
+# decisions only. The trial of code 16 with every row active settles later, still within the low
+# half (bench func).
 set_input_delay -clock clk -clock_fall -max 130 [get_ports dec]
 set_input_delay -clock clk -clock_fall -min 1 [get_ports dec]
 

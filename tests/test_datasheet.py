@@ -80,8 +80,12 @@ def test_known_run_gives_known_cells(run, config):
     assert snm["From"] == "schematic"
     assert snm["Limit"] == "at least 60"
     assert "3sigma of 30 samples" in snm["Conditions"]
-    threshold = table_row(lines, "Worst threshold error at COL, 3 sigma, no trim")
+    threshold = table_row(lines, "Worst threshold error at COL, mean + 3 sigma of each sample's largest error, no trim")
     assert threshold["tt"] == "3.89"
+    signed = table_row(lines, "Worst threshold's error at COL, mean +-3 sigma of its signed error, no trim")
+    assert (signed["tt"], signed["ss"]) == ("-4.27", sheet.NOT_YET_RUN)
+    assert signed["Conditions"] == "quiet 1, temp 70, vdda 0.45; 3sigma of 2 samples; worst at threshold 2"
+    assert signed["Limit"] == "at least -6, at most 6"
     decide = table_row(lines, "Wrong decisions at +-0.3 mV")
     assert decide["tt"] == "1"
     assert "0xA5C3, 0xFFFE" in decide["Conditions"]
@@ -244,9 +248,20 @@ def test_samples_of_a_row_without_corners_are_typical(tmp_path, config):
     thresh = folder / "spec" / "thresh"
     shutil.copytree(thresh / "tt_quiet_1_temp_70_vdda_0.45_sample_1", thresh / "ss_quiet_1_temp_70_vdda_0.45_sample_1")
     values = folder / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.open() if not line.startswith("threshold_error,")))
-    row = table_row(sheet.characteristics([load(folder)], *config), "Worst threshold error at COL, 3 sigma, no trim")
+    values.write_text("".join(line for line in values.open() if not line.startswith(("threshold_error,", "thresh_signed_"))))
+    lines = sheet.characteristics([load(folder)], *config)
+    row = table_row(lines, "Worst threshold error at COL, mean + 3 sigma of each sample's largest error, no trim")
     assert (row["tt"], row["ss"]) == (sheet.NO_VALUE, sheet.NOT_YET_RUN)
+    signed = table_row(lines, "Worst threshold's error at COL, mean +-3 sigma of its signed error, no trim")
+    assert (signed["tt"], signed["ss"]) == (sheet.NO_VALUE, sheet.NOT_YET_RUN)
+    assert "worst at" not in signed["Conditions"]
+
+
+def test_group_rows_must_share_bench_and_limit(run, config):
+    corners, rows = config
+    rows = dict(rows, thresh_signed_5=dict(rows["thresh_signed_5"], max=5))
+    with pytest.raises(sheet.SheetError, match="differ in bench, limit or conditions"):
+        sheet.characteristics([run], corners, rows)
 
 
 def test_static_above_the_whole_supply_fails(tmp_path):

@@ -24,7 +24,11 @@ CORNER_ORDER = ["tt", "ss", "ff", "snfp", "fnsp"]
 WORKLOAD = 42435  # 0xA5C3
 
 # ---- THE CHARACTERISTICS TABLE
-# label, row, conditions
+# a group of rows gives one line, the worst of its rows, and names the row it came from
+SIGNED_THRESHOLDS = {f"thresh_signed_{k}": f"threshold {k}" for k in range(1, 17)}
+SHARED = ("min", "max", "unit", "samples", "statistic", "corners", "at", "stretch")
+
+# label, row or group of rows, conditions
 CHARACTERISTICS = [
     ("Count errors over counts 0 to 16, fast mode", "count_errors", {"quiet": 0}),
     ("Count errors over counts 0 to 16, quiet mode", "count_errors", {"quiet": 1}),
@@ -37,7 +41,8 @@ CHARACTERISTICS = [
     ("Write time, both values", "write_time", {}),
     ("Comparator noise at COL, quiet mode (estimate from .noise)", "comp_noise_quiet", {}),
     ("Comparator noise at COL, fast mode (estimate from .noise)", "comp_noise_fast", {}),
-    ("Worst threshold error at COL, 3 sigma, no trim", "threshold_error", {}),
+    ("Worst threshold error at COL, mean + 3 sigma of each sample's largest error, no trim", "threshold_error", {}),
+    ("Worst threshold's error at COL, mean +-3 sigma of its signed error, no trim", SIGNED_THRESHOLDS, {}),
     ("Model thresholds against the transistors", "model_thresholds", {}),
     ("Model bench trials decided off the SAR's path", "model_path", {}),
     ("Wrong decisions at +-0.3 mV", "decide_errors", {}),
@@ -188,21 +193,31 @@ def characteristics(runs, corners, rows):
     lines = ["| Parameter | Conditions | " + " | ".join(names) + " | Limit | Unit | From | Run |",
              "|---|---|" + "---|" * len(names) + "---|---|---|---|"]
     for label, name, conditions in CHARACTERISTICS:
-        if name not in rows:
-            raise SheetError(f"row {name} is not in the configuration")
-        row = rows[name]
-        cells, used, sources, shown = [], [], [], []
+        group = name if isinstance(name, dict) else {name: None}
+        missing = [one for one in group if one not in rows]
+        if missing:
+            raise SheetError(f"row {missing[0]} is not in the configuration")
+        row = rows[next(iter(group))]
+        # the line shows one limit and one bench's conditions, so a group's rows must share them
+        if any(rows[one]["figure"].split(".")[0] != row["figure"].split(".")[0]
+               or any(rows[one].get(key) != row.get(key) for key in SHARED) for one in group):
+            raise SheetError(f"the rows of {label!r} differ in bench, limit or conditions")
+
+        def values_at(run, corner):
+            return [one for member in group for one in run.rows(member, **conditions) if one.corner == corner]
+
+        cells, used, sources, shown, picked = [], [], [], [], []
         for corner in names:
-            found = next(((run, [one for one in run.rows(name, **conditions) if one.corner == corner])
-                          for run in runs
-                          if any(one.corner == corner for one in run.rows(name, **conditions))), None)
+            found = next(((run, values_at(run, corner)) for run in runs if values_at(run, corner)), None)
             if found is None:
                 # the bench ran there for this row and the row has no value: a failed run, not a missing one
                 ran = any(row_points(run, row, corner, conditions) for run in runs)
                 cells.append(NO_VALUE if ran else NOT_YET_RUN)
                 continue
             run, values = found
-            cells.append((fmt(worst([one.value for one in values], row)), run.label))
+            value = worst([one.value for one in values], row)
+            cells.append((fmt(value), run.label))
+            picked.append(next(one.row for one in values if one.value == value))
             shown += values
             if run not in used:
                 used.append(run)
@@ -211,7 +226,10 @@ def characteristics(runs, corners, rows):
             cells = [cell if isinstance(cell, str) else f"{cell[0]} ({cell[1]})" for cell in cells]
         else:
             cells = [cell if isinstance(cell, str) else cell[0] for cell in cells]
-        lines.append(f"| {label} | {conditions_text(shown)} | " + " | ".join(cells)
+        where = conditions_text(shown)
+        if len(group) > 1 and picked:
+            where += ("; " if where else "") + "worst at " + ", ".join(group[one] for one in dict.fromkeys(picked))
+        lines.append(f"| {label} | {where} | " + " | ".join(cells)
                      + f" | {limit_text(row, names)} | {row.get('unit', '')} | {', '.join(dict.fromkeys(sources))} "
                      f"| {', '.join(run.label for run in used)} |")
     return lines

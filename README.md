@@ -127,10 +127,17 @@ Run F: `.ci/run` (make test) on a clean clone of commit 97b2cba with an empty HO
 
 The goal total_power_uw, the analog power plus the routed logic's, is 1.0147 uW in runs E and F
 against 1 uW, so it is not met. It stands in signoff/pending, with reset_kick and lowest_level,
-each after three recorded attempts (doc/failures.md). DEC settles within 122.5 ns of CLKC's fall
-in fast mode and 283.3 ns in quiet mode at ss (run E, bench decide). The threshold search needed
+each after three recorded attempts (doc/failures.md). For decisions near the middle of the range
+(bench decide, 5 and 7 rows active), DEC settles within 122.5 ns of CLKC's fall in fast mode and
+283.3 ns in quiet mode at ss (run E). A decision at the top of the range, the trial of code 16 with
+every row active, settles later, still within the low half (bench func). The threshold search needed
 32 to 37 conversions a sample in run E. Every row's figure in run E equals that in run D (commit
 b1e1765, the same design with func on the default solver).
+
+The row threshold_error takes mean + 3 sigma of each sample's largest error over the 16
+thresholds (3.8337 mV). That error is folded at zero, so the figure reads below the usual
+three-sigma error of a threshold, |mean| + 3 sigma of its signed error. The worst threshold's
+three-sigma error is 5.0652 mV, at threshold 1 (thresh_signed_1, runs E and F).
 
 In run E the benches took, in core-minutes: thresh 109 (25 samples of 4.3, its own CPU count),
 func 46 (15 runs, about 5 a fast run and 2 a quiet one), decide 11, model 11, and every other

@@ -105,9 +105,10 @@ mode and 25 kS/s at 250 kHz in quiet mode.
 | 9 | RST high, ready high | |
 
 X and XB of a row never change on the same edge. RST rises only after every bottom plate is back
-at VSS, so COL and DACN return to their reset levels by charge conservation and no junction on
-them is forward-biased. When the first trial keeps b4 the count is 16 and the four lower trials
-are skipped with the comparator's clock gated. Between requests every clock is gated.
+at VSS, so COL and DACN return to their reset levels by charge conservation. The plates still held
+at VSS, and COL, are pulled below VSS at the ends of a conversion (the lowest-level row, not met).
+When the first trial keeps b4 the count is 16 and the four lower trials are skipped with the
+comparator's clock gated. Between requests every clock is gated.
 
 ### Write
 
@@ -197,7 +198,8 @@ figure, and the run's report gives the reason.
 | Write time, both values | temp 0, vdda 0.45 | not yet run | 0.5641 | not yet run | 0.07575 | not yet run | at most 2 at ss, snfp | us | extracted hw_column | R1 |
 | Comparator noise at COL, quiet mode (estimate from .noise) | quiet 1 | 0.251 | 0.2227 | 0.303 | 0.2405 | 0.2686 | at most 0.4 | mV | schematic | R1 |
 | Comparator noise at COL, fast mode (estimate from .noise) | quiet 0 | 0.3148 | 0.2698 | 0.3871 | 0.2986 | 0.33 | at most 0.8 | mV | schematic | R1 |
-| Worst threshold error at COL, 3 sigma, no trim | quiet 1, temp 70, vdda 0.45; 3sigma of 25 samples | 3.834 | not yet run | not yet run | not yet run | not yet run | at most 6 | mV | extracted hw_column | R1 |
+| Worst threshold error at COL, mean + 3 sigma of each sample's largest error, no trim | quiet 1, temp 70, vdda 0.45; 3sigma of 25 samples | 3.834 | not yet run | not yet run | not yet run | not yet run | at most 6 | mV | extracted hw_column | R1 |
+| Worst threshold's error at COL, mean +-3 sigma of its signed error, no trim | quiet 1, temp 70, vdda 0.45; 3sigma of 25 samples; worst at threshold 1 | 5.065 | not yet run | not yet run | not yet run | not yet run | at least -6, at most 6 | mV | extracted hw_column | R1 |
 | Model thresholds against the transistors | quiet 0, 1 | 0.3038 | 0.2573 | 0.3774 | 0.2818 | 0.263 | at most 3 | mV | model against extracted hw_column | R1 |
 | Model bench trials decided off the SAR's path | quiet 0, 1 | 0 | 0 | 0 | 0 | 0 | at most 0 |  | model against extracted hw_column | R1 |
 | Wrong decisions at +-0.3 mV | pattern 0xA5C3, 0xFFFE, quiet 0, 1 | 0 | 0 | 0 | 0 | 0 | at most 0 |  | extracted hw_column | R1 |
@@ -281,8 +283,11 @@ column's, and it is highest at the hot corners (ff and fnsp, 70 C).
 ### Decision timing
 
 DEC must be settled before the rising edge that keeps it. The decide bench measures the settling
-after CLKC falls, and the logic's timing constraints use that bound. It also prints the largest
-difference between the comparator's kicks on COL and on DACN in a decision.
+after CLKC falls for decisions near the middle of the range (5 and 7 rows active), and the logic's
+timing constraints use that bound for those decisions only. A decision at the top of the range,
+the trial of code 16 with every row active, settles later, still within the low half (bench func).
+The decide bench also prints the largest difference between the comparator's kicks on COL and on
+DACN in a decision.
 
 <!-- datasheet:decide -->
 | Corner | Mode | DEC settled after CLKC falls (ns) | Worst kick difference COL - DACN (mV) | Run |

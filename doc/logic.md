@@ -63,8 +63,11 @@ Notes on the timing:
   move at the edge that keeps b4.
 - Once b4 is kept the count is 16: the lower bits are masked and the comparator does not fire
   again.
-- DEC must settle before the rising edge that keeps it. decide gives 124 ns after CLKC's fall in
-  fast mode and 286 ns in quiet mode at ss, against 500 ns and 2000 ns of low half.
+- DEC must settle before the rising edge that keeps it, 500 ns after CLKC's fall in fast mode and
+  2000 ns in quiet mode. For decisions near the middle of the range (bench decide, 5 and 7 rows
+  active), DEC settles within 122.5 ns in fast mode and 283.3 ns in quiet mode at ss (run E). A
+  decision at the top of the range, the trial of code 16 with every row active, settles later,
+  still within the low half (bench func).
 - The count holds from cycle 8 to the next conversion's cycle 2; done marks it. In cycles 3 to 7
   it follows the decision latches and may move in a low half.
 
