@@ -227,7 +227,10 @@ The runs behind these tables:
 | R1 | humwell | signoff run, verdict OPEN | tt, ss, ff, snfp, fnsp | cnoise, colshare, decide, flow, func, logic, model, power, settle, snm, thresh, write | run E: .ci/run (signoff run signoff/humwell.toml, the whole configuration) on a clean clone of commit 892b786, 2026-12-25 |
 | R2 | static | signoff sim | tt, ss, ff, snfp, fnsp | pnp, static | make datasheet-static (signoff sim doc/datasheet/static.toml static pnp at every corner), commit 5d1b04d, 2026-12-25 |
 
-Tables and plots made by doc/datasheet/make_datasheet.py on commit 892b786.
+Tables and plots made by doc/datasheet/make_datasheet.py on commit 892b786. The two
+threshold-error lines of the characteristics table were then written for the script of commit
+327100b without refilling the sheet. That script gives them exactly as written from the folder of
+.ci/run on a clean clone of 327100b, whose every figure equals run E's.
 <!-- end datasheet:runs -->
 
 ### Power
