@@ -208,7 +208,7 @@ def characteristics(runs, corners, rows):
 
         cells, used, sources, shown, picked = [], [], [], [], []
         for corner in names:
-            found = next(((run, values_at(run, corner)) for run in runs if values_at(run, corner)), None)
+            found = next(((run, here) for run in runs if (here := values_at(run, corner))), None)
             if found is None:
                 # the bench ran there for this row and the row has no value: a failed run, not a missing one
                 ran = any(row_points(run, row, corner, conditions) for run in runs)
