@@ -142,8 +142,12 @@ three-sigma error is 5.0652 mV, at threshold 1 (thresh_signed_1, runs E and F).
 In run E the benches took, in core-minutes: thresh 109 (25 samples of 4.3, its own CPU count),
 func 46 (15 runs, about 5 a fast run and 2 a quiet one), decide 11, model 11, and every other
 bench together about 13 (each one-thread run timed from the first to the last file of its
-folder). The whole run is within the 200 core-minutes set for it, so that a 2-core machine
-finishes within CI's 120 minutes.
+folder). Run E is within the 200 core-minutes set for the whole run, so that a 2-core machine
+finishes within CI's 120 minutes. Run G (.ci/run on a clean clone of commit 327100b with an empty
+HOME, 2026-12-25, 8 cores) was green with every row's figure equal to run F's, but took 69.3
+minutes and 524.6 core-minutes (user + sys, from /usr/bin/time), over that budget. The host's cores
+were slower in run G: one thresh sample took 12.85 core-minutes by its own count, against 4.3 in
+run E.
 
 The extracted column is 4178 um2; the worst row couples 0.018 fF from X to COL.
 
